@@ -1,0 +1,89 @@
+"""Synthetic slice waveforms with known figures"""
+
+import numpy as np
+
+VDD = 1.2
+PERIOD = 10e-9
+STEP = 10e-12
+BITS = 16
+
+
+def edge(time, start, rise=100e-12):
+    """A 0-to-1 ramp that starts at start and lasts rise."""
+    return np.clip((time - start) / rise, 0.0, 1.0)
+
+
+def pulse(time, start, stop, rise=100e-12):
+    return edge(time, start, rise) - edge(time, stop, rise)
+
+
+def slice_table(cycles, overshoots, boost=True, stored=0x5555, read_flip=0, energy_scale=1.0):
+    """A table of a run of write ('w', data) and read ('r',) cycles, each in one 10 ns period.
+
+    Each write lifts WWL by the next overshoot (in % of VDD) for 2 ns, flips its cell nodes 3 ns after
+    the edge and draws 1 mA for 1 ns from the supply. A read puts the stored word on Q, with the bits in
+    read_flip inverted.
+    """
+    count = len(cycles)
+    time = np.arange(0.0, (count + 1) * PERIOD + 2e-9, STEP)
+    table = {"time": time, "vdd": np.full(time.size, VDD)}
+    lead = 1e-9
+    clock = sum(pulse(time, lead + k * PERIOD, lead + k * PERIOD + PERIOD / 2) for k in range(count + 1))
+    table["clk"] = VDD * clock
+    zero = np.zeros(time.size)
+    table["we"], table["re"] = zero.copy(), zero.copy()
+    table["boost_en"] = np.full(time.size, VDD if boost else 0.0)
+    table["sic_en"] = np.full(time.size, VDD)
+    table["wwl"], table["float"], table["idd"] = zero.copy(), zero.copy(), zero.copy()
+    table["pg"] = np.full(time.size, VDD)
+    table["ng"] = np.full(time.size, VDD)
+    table["t2_done"] = zero.copy()
+    data = np.zeros((BITS, time.size))
+    nodes = np.zeros((BITS, time.size))
+    outputs = np.zeros((BITS, time.size))
+    lines = np.zeros((2 * BITS, time.size))
+    state = stored
+    for bit in range(BITS):
+        nodes[bit] = VDD * (stored >> bit & 1)
+    shots = iter(overshoots)
+
+    for k, cycle in enumerate(cycles):
+        start = lead + k * PERIOD
+        hold = start + 0.5e-9
+        window = (time >= hold - PERIOD) & (time < hold)
+        if cycle[0] == "w":
+            value = cycle[1]
+            table["we"][window] = VDD
+            for bit in range(BITS):
+                data[bit][window] = VDD * (value >> bit & 1)
+            shot = next(shots)
+            table["wwl"] += VDD * pulse(time, start + 0.3e-9, start + 4e-9)
+            table["wwl"] += VDD * shot / 100 * pulse(time, start + 1.5e-9, start + 3.5e-9)
+            table["float"] += VDD * pulse(time, start + 1.2e-9, start + 3.5e-9)
+            table["pg"] -= VDD * pulse(time, start + 0.2e-9, start + 1.2e-9)
+            table["ng"] -= VDD * pulse(time, start + 0.1e-9, start + 3.6e-9)
+            table["t2_done"] += VDD * pulse(time, start + 3.4e-9, start + 4.5e-9)
+            table["idd"] += energy_scale * 1e-3 * pulse(time, start + 1e-9, start + 2e-9, rise=10e-12)
+            for bit in range(BITS):
+                one = value >> bit & 1
+                line = bit if one else BITS + bit
+                lines[line] += VDD * pulse(time, start + 1.4e-9, start + 4.6e-9)
+                old = state >> bit & 1
+                if one != old:
+                    flip = edge(time, start + 3e-9, 0.4e-9)
+                    nodes[bit] = nodes[bit] * (1 - flip) + VDD * one * flip
+            state = value
+        else:
+            table["re"][window] = VDD
+            word = state ^ read_flip
+            for bit in range(BITS):
+                outputs[bit] += VDD * (word >> bit & 1) * pulse(time, start + 1e-9, start + PERIOD / 2 + 0.3e-9)
+    for bit in range(BITS):
+        table[f"d{bit}"] = data[bit]
+        table[f"c{bit}"] = nodes[bit]
+        table[f"cb{bit}"] = VDD - nodes[bit]
+        table[f"q{bit}"] = outputs[bit]
+        table[f"wbl{bit}"] = lines[bit]
+        table[f"wblx{bit}"] = lines[BITS + bit]
+    table["wbl_data"] = lines[0] if cycles[0][0] == "w" and cycles[0][1] & 1 else lines[BITS]
+    return table

@@ -1,0 +1,89 @@
+"""Tests of the bench figures on synthetic slice waveforms"""
+
+import numpy as np
+import pytest
+
+from synthetic import VDD, slice_table
+from ustboost.figures import boost_figures, droop_figures, mc_figures, rw_figures
+from ustboost.waves import WaveError
+
+RW = [("w", 0xAAAA), ("r",), ("w", 0xFFFF), ("r",), ("w", 0x0000), ("r",)]
+BOOST = [("w", 0xAAAA), ("w", 0xFFFF), ("w", 0x0000), ("w", 0x0000)]
+
+
+def test_rw_counts_no_error_and_one_pulse_per_write():
+    figures = rw_figures(slice_table(RW, [10, 12, 14]))
+    assert figures["errors"] == 0
+    assert figures["write1_wwl_pulses"] == 1
+    assert figures["write3_float_pulses"] == 1
+    assert figures["write_energy_pj"] == pytest.approx(1.2, rel=0.02)
+    assert figures["overshoot_pct"] == pytest.approx(10, abs=0.05)
+    assert figures["wwl_peak_v"] == pytest.approx(VDD * 1.14, abs=1e-3)
+    assert figures["write1_wwl_at_wbl_fall_pct"] < 10
+
+
+def test_rw_counts_every_wrong_bit():
+    assert rw_figures(slice_table(RW, [10, 10, 10], read_flip=0x0101))["errors"] == 6
+
+
+def test_rw_energy_scales_with_the_current():
+    assert rw_figures(slice_table(RW, [10, 10, 10], energy_scale=2))["write_energy_pj"] == pytest.approx(2.4, rel=0.02)
+
+
+def test_rw_fails_without_a_read():
+    with pytest.raises(WaveError):
+        rw_figures(slice_table([("w", 1), ("w", 2)], [10, 10]))
+
+
+def test_rw_fails_on_a_missing_signal():
+    table = slice_table(RW, [10, 10, 10])
+    del table["q7"]
+    with pytest.raises(WaveError):
+        rw_figures(table)
+
+
+@pytest.mark.parametrize("shots, worst", [([8, 12, 16, 20], 8), ([20, 16, 12, 8], 8), ([15, 9, 15, 15], 9)])
+def test_boost_takes_the_lowest_overshoot_in_either_order(shots, worst):
+    figures = boost_figures(slice_table(BOOST, shots))
+    assert figures["overshoot_pct"] == pytest.approx(worst, abs=0.05)
+    assert figures["peak_v"] == pytest.approx(VDD * (1 + max(shots) / 100), abs=1e-3)
+
+
+def test_boost_write_time_and_chain():
+    figures = boost_figures(slice_table(BOOST, [10, 10, 10, 10]))
+    # nodes settle 3.36 ns and WWL 4.09 ns after the cycle starts, and CLK is at 50% 0.05 ns in
+    assert figures["write_time_ns"] == pytest.approx(4.04, abs=0.02)
+    assert figures["p1_gate_to_wbl_skew_ns"] == pytest.approx(1.41 - 1.29, abs=0.02)
+    chain = sum(figures[f"{name}_ns"] for name in ["clk_to_p1_gate", "wwl_rise", "replica_and_code",
+                                                   "float_to_p1", "t2", "restore", "wwl_fall_and_cells"])
+    assert chain == pytest.approx(figures["write_time_ns"], abs=1e-6)
+
+
+def test_boost_fails_with_the_wrong_number_of_writes():
+    with pytest.raises(WaveError):
+        boost_figures(slice_table(BOOST[:3], [10, 10, 10]))
+
+
+def test_droop_of_a_known_decay():
+    time = np.arange(0, 30e-9, 5e-12)
+    wwl = VDD * np.clip((time - 1e-9) / 0.2e-9, 0, 1)
+    lift = 0.2 * np.clip((time - 3e-9) / 0.2e-9, 0, 1)
+    decay = np.where(time > 3.2e-9, np.clip(1 - (time - 3.2e-9) / 40e-9, 0, 1), 1.0)
+    table = {"time": time, "vdd": np.full(time.size, VDD), "wwl": wwl + lift * decay,
+             "float": VDD * (time > 2e-9), "wbl_data": VDD * np.clip((time - 3e-9) / 0.2e-9, 0, 1)}
+    figures = droop_figures(table)
+    assert figures["overshoot_pct"] == pytest.approx(100 * 0.2 / VDD, rel=0.01)
+    assert figures["droop_pct"] == pytest.approx(25, abs=0.5)
+    table["float"] = VDD * ((time > 2e-9) & (time < 10e-9))
+    with pytest.raises(WaveError):
+        droop_figures(table)
+
+
+def test_mc_finds_a_bit_that_did_not_flip():
+    table = slice_table([("w", 0xAAAA)], [10])
+    assert mc_figures(table)["failed_bits"] == 0
+    table["c3"] = np.zeros(table["time"].size)
+    table["cb3"] = np.full(table["time"].size, VDD)
+    figures = mc_figures(table)
+    assert figures["failed_bits"] == 1
+    assert figures["worst_flip_pct"] == pytest.approx(-100, abs=0.5)

@@ -1,0 +1,248 @@
+"""Bench figures of the slice from its waveform tables"""
+
+import numpy as np
+
+from ustboost.waves import (WaveError, count_pulses, crossings, energy, first_crossing, peak,
+                            settle_time, signal, value_at)
+
+BITS = 16
+
+# Write-time chain at ss, -40 C, 1.20 V, in ns
+SEGMENT_BUDGET = {
+    "clk_to_p1_gate": 0.8,
+    "wwl_rise": 0.8,
+    "replica_and_code": 0.6,
+    "float_to_p1": 0.4,
+    "t2": 1.4,
+    "restore": 0.4,
+    "wwl_fall_and_cells": 0.6,
+}
+
+
+def supply(table):
+    """The core supply of the run, which must be steady."""
+    vdd = signal(table, "vdd")
+    level = float(np.median(vdd))
+    if level <= 0 or np.ptp(vdd) > 0.02 * level:
+        raise WaveError("the core supply is not a steady positive level")
+    return level
+
+
+def high(table, name, when, vdd):
+    """Logic level of a pin at one time, failing on a level between the rails."""
+    level = value_at(table["time"], signal(table, name), when)
+    if 0.3 * vdd < level < 0.7 * vdd:
+        raise WaveError(f"{name} is at {level:.3f} V at {when:.4g} s, between the rails")
+    return level > 0.5 * vdd
+
+
+def word(table, prefix, when, vdd):
+    """A 16-bit word from pins prefix0 to prefix15 at one time."""
+    return sum(1 << bit for bit in range(BITS) if high(table, f"{prefix}{bit}", when, vdd))
+
+
+def cycles(table, vdd):
+    """Each rising CLK edge with its window, the latched cycle kind and data."""
+    time = table["time"]
+    clock = signal(table, "clk")
+    edges = list(crossings(time, clock, 0.5 * vdd, 1))
+    if len(edges) < 2:
+        raise WaveError("fewer than two rising CLK edges")
+    period = float(np.median(np.diff(edges)))
+    found = []
+    for index, edge in enumerate(edges):
+        end = edges[index + 1] if index + 1 < len(edges) else edge + period
+        if end > time[-1]:
+            raise WaveError(f"the waveform ends inside the cycle that starts at {edge:.4g} s")
+        found.append({
+            "edge": edge,
+            "end": end,
+            "write": high(table, "we", edge, vdd),
+            "read": high(table, "re", edge, vdd),
+            "data": word(table, "d", edge, vdd),
+            "boost": high(table, "boost_en", edge, vdd) and high(table, "sic_en", edge, vdd),
+        })
+    return found
+
+
+def overshoot_pct(table, cycle, vdd):
+    """WWL peak above VDD inside a cycle, in % of VDD."""
+    top = peak(table["time"], signal(table, "wwl"), cycle["edge"], cycle["end"])
+    return 100.0 * (top - vdd) / vdd, top
+
+
+def data_bitline(cycle, bit):
+    """The bitline that rises for the written value of one bit."""
+    return f"wbl{bit}" if cycle["data"] >> bit & 1 else f"wblx{bit}"
+
+
+def rw_figures(table):
+    """Errors, energy and the per-write pulse checks of the write and read-back bench."""
+    vdd = supply(table)
+    time = table["time"]
+    wwl = signal(table, "wwl")
+    float_net = signal(table, "float")
+    current = signal(table, "idd")
+    voltage = signal(table, "vdd")
+    figures = {}
+    errors = 0
+    written = None
+    energies, peaks, overshoots = [], [], []
+    write_number = read_number = 0
+
+    for cycle in cycles(table, vdd):
+        if cycle["write"] and cycle["read"]:
+            raise WaveError(f"WE and RE are both high at {cycle['edge']:.4g} s")
+        if cycle["write"]:
+            write_number += 1
+            label = f"write{write_number}"
+            written = cycle["data"]
+            figures[f"{label}_wwl_pulses"] = count_pulses(time, wwl, 0.5 * vdd, cycle["edge"], cycle["end"])
+            figures[f"{label}_float_pulses"] = count_pulses(time, float_net, 0.5 * vdd, cycle["edge"], cycle["end"])
+            fall = first_crossing(time, signal(table, data_bitline(cycle, 0)), 0.5 * vdd, -1,
+                                  cycle["edge"], cycle["end"])
+            figures[f"{label}_wwl_at_wbl_fall_pct"] = 100.0 * value_at(time, wwl, fall) / vdd
+            spent = energy(time, voltage, current, cycle["edge"], cycle["end"])
+            figures[f"{label}_energy_pj"] = spent * 1e12
+            energies.append(spent * 1e12)
+            over, top = overshoot_pct(table, cycle, vdd)
+            overshoots.append(over)
+            peaks.append(top)
+        elif cycle["read"]:
+            read_number += 1
+            if written is None:
+                raise WaveError("a read comes before any write, so its data is unknown")
+            sample = first_crossing(time, signal(table, "clk"), 0.5 * vdd, -1, cycle["edge"], cycle["end"])
+            wrong = 0
+            for bit in range(BITS):
+                level = value_at(time, signal(table, f"q{bit}"), sample)
+                expected = written >> bit & 1
+                if 0.1 * vdd < level < 0.9 * vdd or (level > 0.5 * vdd) != bool(expected):
+                    wrong += 1
+            figures[f"read{read_number}_errors"] = wrong
+            errors += wrong
+
+    if write_number == 0 or read_number == 0:
+        raise WaveError("the bench needs at least one write and one read")
+    figures["errors"] = errors
+    figures["write_energy_pj"] = max(energies)
+    figures["wwl_peak_v"] = max(peaks)
+    figures["overshoot_pct"] = min(overshoots)
+    return figures
+
+
+def node_settle(table, name, final_high, vdd, after, before):
+    """When a storage node last enters 10% of the rail it ends at."""
+    band = (0.9 * vdd, 2.0 * vdd) if final_high else (-vdd, 0.1 * vdd)
+    return settle_time(table["time"], signal(table, name), band[0], band[1], after, before)
+
+
+def write_time(table, cycle, vdd):
+    """Clock edge to both nodes of every cell at 90% of their swing, with WWL back low."""
+    last = settle_time(table["time"], signal(table, "wwl"), -vdd, 0.1 * vdd, cycle["edge"], cycle["end"])
+    for bit in range(BITS):
+        value = bool(cycle["data"] >> bit & 1)
+        last = max(last, node_settle(table, f"c{bit}", value, vdd, cycle["edge"], cycle["end"]))
+        last = max(last, node_settle(table, f"cb{bit}", not value, vdd, cycle["edge"], cycle["end"]))
+    return last - cycle["edge"], last
+
+
+def segments(table, cycle, vdd, end):
+    """The write-time chain of a boosted write, in ns, ending at the write time."""
+    time = table["time"]
+    start, stop = cycle["edge"], cycle["end"]
+    gate = signal(table, "pg")
+    pull_down = signal(table, "ng")
+    p1_on = first_crossing(time, gate, 0.5 * vdd, -1, start, stop)
+    wwl_up = first_crossing(time, signal(table, "wwl"), 0.9 * vdd, 1, start, stop)
+    float_up = first_crossing(time, signal(table, "float"), 0.5 * vdd, 1, start, stop)
+    p1_off = first_crossing(time, gate, 0.9 * vdd, 1, float_up, stop)
+    t2_done = first_crossing(time, signal(table, "t2_done"), 0.5 * vdd, 1, p1_off, stop)
+    n1_on = first_crossing(time, pull_down, 0.5 * vdd, 1, t2_done, stop)
+    marks = [start, p1_on, wwl_up, float_up, p1_off, t2_done, n1_on, end]
+    values = {name: 1e9 * (marks[index + 1] - marks[index]) for index, name in enumerate(SEGMENT_BUDGET)}
+
+    rises = [first_crossing(time, signal(table, data_bitline(cycle, bit)), 0.1 * vdd, 1, float_up, stop)
+             for bit in range(BITS)]
+    values["p1_gate_to_wbl_skew"] = 1e9 * (min(rises) - p1_off)
+    return values
+
+
+def boost_figures(table):
+    """Overshoot, peak, write time and its chain over the bench's writes."""
+    vdd = supply(table)
+    names = ["aaaa", "ffff", "0000", "0000_again"]
+    writes = [cycle for cycle in cycles(table, vdd) if cycle["write"]]
+    if len(writes) != len(names):
+        raise WaveError(f"the boost bench needs {len(names)} writes, found {len(writes)}")
+    figures = {}
+    overshoots, peaks, times = [], [], []
+    worst_chain = None
+    for name, cycle in zip(names, writes):
+        over, top = overshoot_pct(table, cycle, vdd)
+        figures[f"overshoot_{name}_pct"] = over
+        overshoots.append(over)
+        peaks.append(top)
+        elapsed, end = write_time(table, cycle, vdd)
+        figures[f"write_time_{name}_ns"] = elapsed * 1e9
+        if cycle["boost"] and (not times or elapsed > max(times)):
+            worst_chain = segments(table, cycle, vdd, end)
+        times.append(elapsed)
+    figures["overshoot_pct"] = min(overshoots)
+    figures["peak_v"] = max(peaks)
+    figures["write_time_ns"] = max(times) * 1e9
+    if worst_chain:
+        for name, value in worst_chain.items():
+            figures[f"{name}_ns"] = value
+    return figures
+
+
+def droop_figures(table):
+    """Droop of the floating WWL over 10 ns after its peak."""
+    vdd = supply(table)
+    time = table["time"]
+    wwl = signal(table, "wwl")
+    float_net = signal(table, "float")
+    float_up = first_crossing(time, float_net, 0.5 * vdd, 1)
+    rise = first_crossing(time, signal(table, "wbl_data"), 0.5 * vdd, 1, float_up)
+    times = time[(time >= rise) & (time <= rise + 1e-9)]
+    if times.size == 0:
+        raise WaveError("no samples in the nanosecond after the bitline rise")
+    top_index = int(np.argmax(np.interp(times, time, wwl)))
+    top_time = float(times[top_index])
+    top = value_at(time, wwl, top_time)
+    later = top_time + 10e-9
+    if value_at(time, float_net, later) < 0.5 * vdd:
+        raise WaveError("FLOAT falls before 10 ns after the WWL peak")
+    if top <= vdd:
+        raise WaveError("the WWL does not rise above VDD")
+    return {
+        "overshoot_pct": 100.0 * (top - vdd) / vdd,
+        "droop_pct": 100.0 * (top - value_at(time, wwl, later)) / (top - vdd),
+    }
+
+
+def mc_figures(table):
+    """Failed bits and the worst split at restore of one boosted write."""
+    vdd = supply(table)
+    time = table["time"]
+    writes = [cycle for cycle in cycles(table, vdd) if cycle["write"]]
+    if len(writes) != 1:
+        raise WaveError(f"the mismatch bench needs one write, found {len(writes)}")
+    cycle = writes[0]
+    restore = first_crossing(time, signal(table, "wwl"), 0.5 * vdd, -1, cycle["edge"], cycle["end"])
+    failed = 0
+    splits = []
+    for bit in range(BITS):
+        one = bool(cycle["data"] >> bit & 1)
+        node = value_at(time, signal(table, f"c{bit}"), cycle["end"])
+        other = value_at(time, signal(table, f"cb{bit}"), cycle["end"])
+        written = node > 0.9 * vdd and other < 0.1 * vdd if one else node < 0.1 * vdd and other > 0.9 * vdd
+        failed += 0 if written else 1
+        rising, falling = (f"c{bit}", f"cb{bit}") if one else (f"cb{bit}", f"c{bit}")
+        split = value_at(time, signal(table, rising), restore) - value_at(time, signal(table, falling), restore)
+        splits.append(100.0 * split / vdd)
+    return {"failed_bits": failed, "worst_flip_pct": min(splits)}
+
+
+BENCHES = {"rw": rw_figures, "boost": boost_figures, "droop": droop_figures, "mc": mc_figures}
