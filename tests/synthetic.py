@@ -25,10 +25,10 @@ def slice_table(cycles, overshoots, boost=True, stored=0x5555, read_flip=0, ener
     read_flip inverted.
     """
     count = len(cycles)
-    time = np.arange(0.0, (count + 1) * PERIOD + 2e-9, STEP)
+    time = np.arange(0.0, count * PERIOD + 1.5e-9, STEP)
     table = {"time": time, "vdd": np.full(time.size, VDD)}
     lead = 1e-9
-    clock = sum(pulse(time, lead + k * PERIOD, lead + k * PERIOD + PERIOD / 2) for k in range(count + 1))
+    clock = sum(pulse(time, lead + k * PERIOD, lead + k * PERIOD + PERIOD / 2) for k in range(count))
     table["clk"] = VDD * clock
     zero = np.zeros(time.size)
     table["we"], table["re"] = zero.copy(), zero.copy()

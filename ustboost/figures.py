@@ -6,6 +6,7 @@ from ustboost.waves import (WaveError, count_pulses, crossings, energy, first_cr
                             settle_time, signal, value_at)
 
 BITS = 16
+PERIOD = 10e-9
 
 # Write-time chain at ss, -40 C, 1.20 V, in ns
 SEGMENT_BUDGET = {
@@ -46,12 +47,11 @@ def cycles(table, vdd):
     time = table["time"]
     clock = signal(table, "clk")
     edges = list(crossings(time, clock, 0.5 * vdd, 1))
-    if len(edges) < 2:
-        raise WaveError("fewer than two rising CLK edges")
-    period = float(np.median(np.diff(edges)))
+    if not edges:
+        raise WaveError("no rising CLK edge")
     found = []
     for index, edge in enumerate(edges):
-        end = edges[index + 1] if index + 1 < len(edges) else edge + period
+        end = edges[index + 1] if index + 1 < len(edges) else edge + PERIOD
         if end > time[-1]:
             raise WaveError(f"the waveform ends inside the cycle that starts at {edge:.4g} s")
         found.append({

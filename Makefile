@@ -1,0 +1,42 @@
+# ustboost build and checks
+
+PYTHON ?= python3
+CORES ?= $(shell nproc)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIM_OUT := build/signoff/ustboost.sim.boost
+
+.PHONY: all deps sim check test signoff codes clean
+
+all: check
+
+# Python packages that the project imports
+deps:
+	@echo "deps: installing Python packages"
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
+
+# one boosted write at the typical corner, with a plot
+sim: deps
+	signoff sim signoff/ustboost.toml boost --corner tt --at vdd=1.2
+	$(PYTHON) scripts/plot_write.py $(SIM_OUT)/spec/boost/tt_vdd_1.2/waves.txt build/sim.png
+	@echo "sim: plot in build/sim.png"
+
+test: deps
+	@echo "test: measurement and model tests"
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@set -e; for config in $(CONFIGS); do \
+	  echo "signoff: $$config"; \
+	  signoff run $$config -j $(CORES); \
+	done
+
+check: test signoff
+	@echo "check: pending items"
+	@cat signoff/pending
+
+# code range check at ss_cold with the longest T1 and T2 codes, recorded outside CI
+codes:
+	signoff sim signoff/ustboost.toml codes --corner ss_cold --at vdd=1.2
+
+clean:
+	rm -rf build spec
