@@ -4,7 +4,7 @@ ustboost boosted writes
 .include spice/ustboost.spice
 
 .param vdd=1.5
-.param period=10n t0=2n tr=100p th=0.6n
+.param period=10n t0=2n tr=100p th=1n
 .param boost_level={vdd <= 1.5 ? vdd : 0}
 .param t1_code0=1 t1_code1=0 t2_code0=1 t2_code1=1 t2_code2=0
 
@@ -13,7 +13,7 @@ Vdd vdd 0 {vdd}
 Vbench vddb 0 {vdd}
 
 * clock, writes only
-Vclk clk_in 0 pulse(0 {vdd} {t0} {tr} {tr} {period/2-tr} {period})
+Vclk clk_in 0 pulse(0 {vdd} {t0} {tr} {tr} {period/2-tr} {period} 4)
 Vwe we_in 0 {vdd}
 Vre re_in 0 0
 
@@ -30,10 +30,10 @@ Vdodd dodd_in 0 pwl(0 {vdd} {t0+period+th} {vdd} {t0+period+th+tr} 0)
 .save v(vdd) i(Vdd) v(clk) v(we) v(re) v(boost_en) v(sic_en)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
 + v(xdut.xslice.wwl) v(xdut.xslice.float) v(xdut.xslice.t2_done)
-+ v(xdut.xslice.xrow.xdriver.pgate) v(xdut.xslice.xrow.xdriver.ngate)
-+ v(xdut.xslice.xrow.xbit0.q) v(xdut.xslice.xrow.xbit0.qb) v(xdut.xslice.xrow.xbit1.q) v(xdut.xslice.xrow.xbit1.qb) v(xdut.xslice.xrow.xbit2.q) v(xdut.xslice.xrow.xbit2.qb) v(xdut.xslice.xrow.xbit3.q) v(xdut.xslice.xrow.xbit3.qb) v(xdut.xslice.xrow.xbit4.q) v(xdut.xslice.xrow.xbit4.qb) v(xdut.xslice.xrow.xbit5.q) v(xdut.xslice.xrow.xbit5.qb) v(xdut.xslice.xrow.xbit6.q) v(xdut.xslice.xrow.xbit6.qb) v(xdut.xslice.xrow.xbit7.q) v(xdut.xslice.xrow.xbit7.qb) v(xdut.xslice.xrow.xbit8.q) v(xdut.xslice.xrow.xbit8.qb) v(xdut.xslice.xrow.xbit9.q) v(xdut.xslice.xrow.xbit9.qb) v(xdut.xslice.xrow.xbit10.q) v(xdut.xslice.xrow.xbit10.qb) v(xdut.xslice.xrow.xbit11.q) v(xdut.xslice.xrow.xbit11.qb) v(xdut.xslice.xrow.xbit12.q) v(xdut.xslice.xrow.xbit12.qb) v(xdut.xslice.xrow.xbit13.q) v(xdut.xslice.xrow.xbit13.qb) v(xdut.xslice.xrow.xbit14.q) v(xdut.xslice.xrow.xbit14.qb) v(xdut.xslice.xrow.xbit15.q) v(xdut.xslice.xrow.xbit15.qb)
++ v(xdut.xslice.xrow.xdrv.p1_gate) v(xdut.xslice.xrow.xdrv.n1_gate)
++ v(xdut.xslice.xrow.x0.q) v(xdut.xslice.xrow.x0.qb) v(xdut.xslice.xrow.x1.q) v(xdut.xslice.xrow.x1.qb) v(xdut.xslice.xrow.x2.q) v(xdut.xslice.xrow.x2.qb) v(xdut.xslice.xrow.x3.q) v(xdut.xslice.xrow.x3.qb) v(xdut.xslice.xrow.x4.q) v(xdut.xslice.xrow.x4.qb) v(xdut.xslice.xrow.x5.q) v(xdut.xslice.xrow.x5.qb) v(xdut.xslice.xrow.x6.q) v(xdut.xslice.xrow.x6.qb) v(xdut.xslice.xrow.x7.q) v(xdut.xslice.xrow.x7.qb) v(xdut.xslice.xrow.x8.q) v(xdut.xslice.xrow.x8.qb) v(xdut.xslice.xrow.x9.q) v(xdut.xslice.xrow.x9.qb) v(xdut.xslice.xrow.x10.q) v(xdut.xslice.xrow.x10.qb) v(xdut.xslice.xrow.x11.q) v(xdut.xslice.xrow.x11.qb) v(xdut.xslice.xrow.x12.q) v(xdut.xslice.xrow.x12.qb) v(xdut.xslice.xrow.x13.q) v(xdut.xslice.xrow.x13.qb) v(xdut.xslice.xrow.x14.q) v(xdut.xslice.xrow.x14.qb) v(xdut.xslice.xrow.x15.q) v(xdut.xslice.xrow.x15.qb)
 + v(xdut.xslice.wbl0) v(xdut.xslice.wblx0) v(xdut.xslice.wbl1) v(xdut.xslice.wblx1) v(xdut.xslice.wbl2) v(xdut.xslice.wblx2) v(xdut.xslice.wbl3) v(xdut.xslice.wblx3) v(xdut.xslice.wbl4) v(xdut.xslice.wblx4) v(xdut.xslice.wbl5) v(xdut.xslice.wblx5) v(xdut.xslice.wbl6) v(xdut.xslice.wblx6) v(xdut.xslice.wbl7) v(xdut.xslice.wblx7) v(xdut.xslice.wbl8) v(xdut.xslice.wblx8) v(xdut.xslice.wbl9) v(xdut.xslice.wblx9) v(xdut.xslice.wbl10) v(xdut.xslice.wblx10) v(xdut.xslice.wbl11) v(xdut.xslice.wblx11) v(xdut.xslice.wbl12) v(xdut.xslice.wblx12) v(xdut.xslice.wbl13) v(xdut.xslice.wblx13) v(xdut.xslice.wbl14) v(xdut.xslice.wblx14) v(xdut.xslice.wbl15) v(xdut.xslice.wblx15)
-.tran 5p {t0+4*period+1n}
+.tran 5p {t0+4*period+1.2n}
 
 .control
 run
@@ -41,70 +41,70 @@ let idd = -i(Vdd)
 let wwl = v(xdut.xslice.wwl)
 let float = v(xdut.xslice.float)
 let t2_done = v(xdut.xslice.t2_done)
-let pg = v(xdut.xslice.xrow.xdriver.pgate)
-let ng = v(xdut.xslice.xrow.xdriver.ngate)
-let c0 = v(xdut.xslice.xrow.xbit0.q)
-let cb0 = v(xdut.xslice.xrow.xbit0.qb)
+let pg = v(xdut.xslice.xrow.xdrv.p1_gate)
+let ng = v(xdut.xslice.xrow.xdrv.n1_gate)
+let c0 = v(xdut.xslice.xrow.x0.q)
+let cb0 = v(xdut.xslice.xrow.x0.qb)
 let wbl0 = v(xdut.xslice.wbl0)
 let wblx0 = v(xdut.xslice.wblx0)
-let c1 = v(xdut.xslice.xrow.xbit1.q)
-let cb1 = v(xdut.xslice.xrow.xbit1.qb)
+let c1 = v(xdut.xslice.xrow.x1.q)
+let cb1 = v(xdut.xslice.xrow.x1.qb)
 let wbl1 = v(xdut.xslice.wbl1)
 let wblx1 = v(xdut.xslice.wblx1)
-let c2 = v(xdut.xslice.xrow.xbit2.q)
-let cb2 = v(xdut.xslice.xrow.xbit2.qb)
+let c2 = v(xdut.xslice.xrow.x2.q)
+let cb2 = v(xdut.xslice.xrow.x2.qb)
 let wbl2 = v(xdut.xslice.wbl2)
 let wblx2 = v(xdut.xslice.wblx2)
-let c3 = v(xdut.xslice.xrow.xbit3.q)
-let cb3 = v(xdut.xslice.xrow.xbit3.qb)
+let c3 = v(xdut.xslice.xrow.x3.q)
+let cb3 = v(xdut.xslice.xrow.x3.qb)
 let wbl3 = v(xdut.xslice.wbl3)
 let wblx3 = v(xdut.xslice.wblx3)
-let c4 = v(xdut.xslice.xrow.xbit4.q)
-let cb4 = v(xdut.xslice.xrow.xbit4.qb)
+let c4 = v(xdut.xslice.xrow.x4.q)
+let cb4 = v(xdut.xslice.xrow.x4.qb)
 let wbl4 = v(xdut.xslice.wbl4)
 let wblx4 = v(xdut.xslice.wblx4)
-let c5 = v(xdut.xslice.xrow.xbit5.q)
-let cb5 = v(xdut.xslice.xrow.xbit5.qb)
+let c5 = v(xdut.xslice.xrow.x5.q)
+let cb5 = v(xdut.xslice.xrow.x5.qb)
 let wbl5 = v(xdut.xslice.wbl5)
 let wblx5 = v(xdut.xslice.wblx5)
-let c6 = v(xdut.xslice.xrow.xbit6.q)
-let cb6 = v(xdut.xslice.xrow.xbit6.qb)
+let c6 = v(xdut.xslice.xrow.x6.q)
+let cb6 = v(xdut.xslice.xrow.x6.qb)
 let wbl6 = v(xdut.xslice.wbl6)
 let wblx6 = v(xdut.xslice.wblx6)
-let c7 = v(xdut.xslice.xrow.xbit7.q)
-let cb7 = v(xdut.xslice.xrow.xbit7.qb)
+let c7 = v(xdut.xslice.xrow.x7.q)
+let cb7 = v(xdut.xslice.xrow.x7.qb)
 let wbl7 = v(xdut.xslice.wbl7)
 let wblx7 = v(xdut.xslice.wblx7)
-let c8 = v(xdut.xslice.xrow.xbit8.q)
-let cb8 = v(xdut.xslice.xrow.xbit8.qb)
+let c8 = v(xdut.xslice.xrow.x8.q)
+let cb8 = v(xdut.xslice.xrow.x8.qb)
 let wbl8 = v(xdut.xslice.wbl8)
 let wblx8 = v(xdut.xslice.wblx8)
-let c9 = v(xdut.xslice.xrow.xbit9.q)
-let cb9 = v(xdut.xslice.xrow.xbit9.qb)
+let c9 = v(xdut.xslice.xrow.x9.q)
+let cb9 = v(xdut.xslice.xrow.x9.qb)
 let wbl9 = v(xdut.xslice.wbl9)
 let wblx9 = v(xdut.xslice.wblx9)
-let c10 = v(xdut.xslice.xrow.xbit10.q)
-let cb10 = v(xdut.xslice.xrow.xbit10.qb)
+let c10 = v(xdut.xslice.xrow.x10.q)
+let cb10 = v(xdut.xslice.xrow.x10.qb)
 let wbl10 = v(xdut.xslice.wbl10)
 let wblx10 = v(xdut.xslice.wblx10)
-let c11 = v(xdut.xslice.xrow.xbit11.q)
-let cb11 = v(xdut.xslice.xrow.xbit11.qb)
+let c11 = v(xdut.xslice.xrow.x11.q)
+let cb11 = v(xdut.xslice.xrow.x11.qb)
 let wbl11 = v(xdut.xslice.wbl11)
 let wblx11 = v(xdut.xslice.wblx11)
-let c12 = v(xdut.xslice.xrow.xbit12.q)
-let cb12 = v(xdut.xslice.xrow.xbit12.qb)
+let c12 = v(xdut.xslice.xrow.x12.q)
+let cb12 = v(xdut.xslice.xrow.x12.qb)
 let wbl12 = v(xdut.xslice.wbl12)
 let wblx12 = v(xdut.xslice.wblx12)
-let c13 = v(xdut.xslice.xrow.xbit13.q)
-let cb13 = v(xdut.xslice.xrow.xbit13.qb)
+let c13 = v(xdut.xslice.xrow.x13.q)
+let cb13 = v(xdut.xslice.xrow.x13.qb)
 let wbl13 = v(xdut.xslice.wbl13)
 let wblx13 = v(xdut.xslice.wblx13)
-let c14 = v(xdut.xslice.xrow.xbit14.q)
-let cb14 = v(xdut.xslice.xrow.xbit14.qb)
+let c14 = v(xdut.xslice.xrow.x14.q)
+let cb14 = v(xdut.xslice.xrow.x14.qb)
 let wbl14 = v(xdut.xslice.wbl14)
 let wblx14 = v(xdut.xslice.wblx14)
-let c15 = v(xdut.xslice.xrow.xbit15.q)
-let cb15 = v(xdut.xslice.xrow.xbit15.qb)
+let c15 = v(xdut.xslice.xrow.x15.q)
+let cb15 = v(xdut.xslice.xrow.x15.qb)
 let wbl15 = v(xdut.xslice.wbl15)
 let wblx15 = v(xdut.xslice.wblx15)
 set wr_singlescale

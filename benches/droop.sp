@@ -3,7 +3,7 @@ ustboost WWL droop
 .include spice/boost_row.spice
 
 .param vdd=1.5
-.param tr=100p t_wwl=2n t_float=3.5n t_bitline=4n t_hold=12n
+.param tr=100p t_wwl=2n t_float=3.5n t_bitline=4.5n t_hold=12n
 
 * supplies
 Vdd vdd 0 {vdd}
@@ -24,16 +24,16 @@ Vboost boost_in 0 {vdd}
 Vdeven deven_in 0 0
 Vdodd dodd_in 0 {vdd}
 
-* bench buffers
-Xbhold hold_in 0 0 vddb vddb hold sky130_fd_sc_hd__buf_2
+* bench buffers, strong on the nets that write_control drives in the slice
+Xbhold hold_in 0 0 vddb vddb hold sky130_fd_sc_hd__buf_16
 Xbsel sel_in 0 0 vddb vddb sel sky130_fd_sc_hd__buf_2
-Xbwwlen wwl_en_in 0 0 vddb vddb wwl_en sky130_fd_sc_hd__buf_2
-Xbfloat float_in 0 0 vddb vddb float sky130_fd_sc_hd__buf_2
-Xbhdroff hdr_off_in 0 0 vddb vddb hdr_off sky130_fd_sc_hd__buf_2
-Xbrwlen rwl_en_in 0 0 vddb vddb rwl_en sky130_fd_sc_hd__buf_2
-Xbblen bl_en_in 0 0 vddb vddb bl_en sky130_fd_sc_hd__buf_2
-Xbpre pre_in 0 0 vddb vddb pre sky130_fd_sc_hd__buf_2
-Xbboost boost_in 0 0 vddb vddb boost sky130_fd_sc_hd__buf_2
+Xbwwlen wwl_en_in 0 0 vddb vddb wwl_en sky130_fd_sc_hd__buf_16
+Xbfloat float_in 0 0 vddb vddb float sky130_fd_sc_hd__buf_16
+Xbhdroff hdr_off_in 0 0 vddb vddb hdr_off sky130_fd_sc_hd__buf_16
+Xbrwlen rwl_en_in 0 0 vddb vddb rwl_en sky130_fd_sc_hd__buf_16
+Xbblen bl_en_in 0 0 vddb vddb bl_en sky130_fd_sc_hd__buf_16
+Xbpre pre_in 0 0 vddb vddb pre sky130_fd_sc_hd__buf_16
+Xbboost boost_in 0 0 vddb vddb boost sky130_fd_sc_hd__buf_16
 Xbd0 deven_in 0 0 vddb vddb d0 sky130_fd_sc_hd__buf_2
 Xbd1 dodd_in 0 0 vddb vddb d1 sky130_fd_sc_hd__buf_2
 Xbd2 deven_in 0 0 vddb vddb d2 sky130_fd_sc_hd__buf_2
@@ -149,22 +149,22 @@ Cwbl15 wbl15 0 5f
 Cwblx15 wblx15 0 5f
 
 * start at 0x5555
-.ic v(xrow.xbit0.q)={vdd} v(xrow.xbit0.qb)={0}
-.ic v(xrow.xbit1.q)={0} v(xrow.xbit1.qb)={vdd}
-.ic v(xrow.xbit2.q)={vdd} v(xrow.xbit2.qb)={0}
-.ic v(xrow.xbit3.q)={0} v(xrow.xbit3.qb)={vdd}
-.ic v(xrow.xbit4.q)={vdd} v(xrow.xbit4.qb)={0}
-.ic v(xrow.xbit5.q)={0} v(xrow.xbit5.qb)={vdd}
-.ic v(xrow.xbit6.q)={vdd} v(xrow.xbit6.qb)={0}
-.ic v(xrow.xbit7.q)={0} v(xrow.xbit7.qb)={vdd}
-.ic v(xrow.xbit8.q)={vdd} v(xrow.xbit8.qb)={0}
-.ic v(xrow.xbit9.q)={0} v(xrow.xbit9.qb)={vdd}
-.ic v(xrow.xbit10.q)={vdd} v(xrow.xbit10.qb)={0}
-.ic v(xrow.xbit11.q)={0} v(xrow.xbit11.qb)={vdd}
-.ic v(xrow.xbit12.q)={vdd} v(xrow.xbit12.qb)={0}
-.ic v(xrow.xbit13.q)={0} v(xrow.xbit13.qb)={vdd}
-.ic v(xrow.xbit14.q)={vdd} v(xrow.xbit14.qb)={0}
-.ic v(xrow.xbit15.q)={0} v(xrow.xbit15.qb)={vdd}
+.ic v(xrow.x0.q)={vdd} v(xrow.x0.qb)={0}
+.ic v(xrow.x1.q)={0} v(xrow.x1.qb)={vdd}
+.ic v(xrow.x2.q)={vdd} v(xrow.x2.qb)={0}
+.ic v(xrow.x3.q)={0} v(xrow.x3.qb)={vdd}
+.ic v(xrow.x4.q)={vdd} v(xrow.x4.qb)={0}
+.ic v(xrow.x5.q)={0} v(xrow.x5.qb)={vdd}
+.ic v(xrow.x6.q)={vdd} v(xrow.x6.qb)={0}
+.ic v(xrow.x7.q)={0} v(xrow.x7.qb)={vdd}
+.ic v(xrow.x8.q)={vdd} v(xrow.x8.qb)={0}
+.ic v(xrow.x9.q)={0} v(xrow.x9.qb)={vdd}
+.ic v(xrow.x10.q)={vdd} v(xrow.x10.qb)={0}
+.ic v(xrow.x11.q)={0} v(xrow.x11.qb)={vdd}
+.ic v(xrow.x12.q)={vdd} v(xrow.x12.qb)={0}
+.ic v(xrow.x13.q)={0} v(xrow.x13.qb)={vdd}
+.ic v(xrow.x14.q)={vdd} v(xrow.x14.qb)={0}
+.ic v(xrow.x15.q)={0} v(xrow.x15.qb)={vdd}
 
 .save v(vdd) v(wwl) v(float) v(wblx0)
 .tran 5p {t_bitline+t_hold+2n}

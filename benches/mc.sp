@@ -4,7 +4,7 @@ ustboost write under mismatch
 .include spice/ustboost.spice
 
 .param vdd=1.5
-.param period=10n t0=2n tr=100p th=0.6n
+.param period=10n t0=2n tr=100p th=1n
 .param boost_level={vdd <= 1.5 ? vdd : 0}
 .param t1_code0=1 t1_code1=0 t2_code0=1 t2_code1=1 t2_code2=0
 
@@ -44,66 +44,66 @@ Vrbl14 rbl14 0 {vdd}
 Vrbl15 rbl15 0 {vdd}
 
 * start at 0x5555
-.ic v(xdut.xrow.xbit0.q)={vdd} v(xdut.xrow.xbit0.qb)={0}
-.ic v(xdut.xrow.xbit1.q)={0} v(xdut.xrow.xbit1.qb)={vdd}
-.ic v(xdut.xrow.xbit2.q)={vdd} v(xdut.xrow.xbit2.qb)={0}
-.ic v(xdut.xrow.xbit3.q)={0} v(xdut.xrow.xbit3.qb)={vdd}
-.ic v(xdut.xrow.xbit4.q)={vdd} v(xdut.xrow.xbit4.qb)={0}
-.ic v(xdut.xrow.xbit5.q)={0} v(xdut.xrow.xbit5.qb)={vdd}
-.ic v(xdut.xrow.xbit6.q)={vdd} v(xdut.xrow.xbit6.qb)={0}
-.ic v(xdut.xrow.xbit7.q)={0} v(xdut.xrow.xbit7.qb)={vdd}
-.ic v(xdut.xrow.xbit8.q)={vdd} v(xdut.xrow.xbit8.qb)={0}
-.ic v(xdut.xrow.xbit9.q)={0} v(xdut.xrow.xbit9.qb)={vdd}
-.ic v(xdut.xrow.xbit10.q)={vdd} v(xdut.xrow.xbit10.qb)={0}
-.ic v(xdut.xrow.xbit11.q)={0} v(xdut.xrow.xbit11.qb)={vdd}
-.ic v(xdut.xrow.xbit12.q)={vdd} v(xdut.xrow.xbit12.qb)={0}
-.ic v(xdut.xrow.xbit13.q)={0} v(xdut.xrow.xbit13.qb)={vdd}
-.ic v(xdut.xrow.xbit14.q)={vdd} v(xdut.xrow.xbit14.qb)={0}
-.ic v(xdut.xrow.xbit15.q)={0} v(xdut.xrow.xbit15.qb)={vdd}
+.ic v(xdut.xrow.x0.q)={vdd} v(xdut.xrow.x0.qb)={0}
+.ic v(xdut.xrow.x1.q)={0} v(xdut.xrow.x1.qb)={vdd}
+.ic v(xdut.xrow.x2.q)={vdd} v(xdut.xrow.x2.qb)={0}
+.ic v(xdut.xrow.x3.q)={0} v(xdut.xrow.x3.qb)={vdd}
+.ic v(xdut.xrow.x4.q)={vdd} v(xdut.xrow.x4.qb)={0}
+.ic v(xdut.xrow.x5.q)={0} v(xdut.xrow.x5.qb)={vdd}
+.ic v(xdut.xrow.x6.q)={vdd} v(xdut.xrow.x6.qb)={0}
+.ic v(xdut.xrow.x7.q)={0} v(xdut.xrow.x7.qb)={vdd}
+.ic v(xdut.xrow.x8.q)={vdd} v(xdut.xrow.x8.qb)={0}
+.ic v(xdut.xrow.x9.q)={0} v(xdut.xrow.x9.qb)={vdd}
+.ic v(xdut.xrow.x10.q)={vdd} v(xdut.xrow.x10.qb)={0}
+.ic v(xdut.xrow.x11.q)={0} v(xdut.xrow.x11.qb)={vdd}
+.ic v(xdut.xrow.x12.q)={vdd} v(xdut.xrow.x12.qb)={0}
+.ic v(xdut.xrow.x13.q)={0} v(xdut.xrow.x13.qb)={vdd}
+.ic v(xdut.xrow.x14.q)={vdd} v(xdut.xrow.x14.qb)={0}
+.ic v(xdut.xrow.x15.q)={0} v(xdut.xrow.x15.qb)={vdd}
 
 .save v(vdd) i(Vdd) v(clk) v(we) v(re) v(boost_en) v(sic_en)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
 + v(xdut.wwl) v(xdut.float) 
-+ v(xdut.xrow.xbit0.q) v(xdut.xrow.xbit0.qb) v(xdut.xrow.xbit1.q) v(xdut.xrow.xbit1.qb) v(xdut.xrow.xbit2.q) v(xdut.xrow.xbit2.qb) v(xdut.xrow.xbit3.q) v(xdut.xrow.xbit3.qb) v(xdut.xrow.xbit4.q) v(xdut.xrow.xbit4.qb) v(xdut.xrow.xbit5.q) v(xdut.xrow.xbit5.qb) v(xdut.xrow.xbit6.q) v(xdut.xrow.xbit6.qb) v(xdut.xrow.xbit7.q) v(xdut.xrow.xbit7.qb) v(xdut.xrow.xbit8.q) v(xdut.xrow.xbit8.qb) v(xdut.xrow.xbit9.q) v(xdut.xrow.xbit9.qb) v(xdut.xrow.xbit10.q) v(xdut.xrow.xbit10.qb) v(xdut.xrow.xbit11.q) v(xdut.xrow.xbit11.qb) v(xdut.xrow.xbit12.q) v(xdut.xrow.xbit12.qb) v(xdut.xrow.xbit13.q) v(xdut.xrow.xbit13.qb) v(xdut.xrow.xbit14.q) v(xdut.xrow.xbit14.qb) v(xdut.xrow.xbit15.q) v(xdut.xrow.xbit15.qb)
-.tran 5p {t0+period+0.2n}
++ v(xdut.xrow.x0.q) v(xdut.xrow.x0.qb) v(xdut.xrow.x1.q) v(xdut.xrow.x1.qb) v(xdut.xrow.x2.q) v(xdut.xrow.x2.qb) v(xdut.xrow.x3.q) v(xdut.xrow.x3.qb) v(xdut.xrow.x4.q) v(xdut.xrow.x4.qb) v(xdut.xrow.x5.q) v(xdut.xrow.x5.qb) v(xdut.xrow.x6.q) v(xdut.xrow.x6.qb) v(xdut.xrow.x7.q) v(xdut.xrow.x7.qb) v(xdut.xrow.x8.q) v(xdut.xrow.x8.qb) v(xdut.xrow.x9.q) v(xdut.xrow.x9.qb) v(xdut.xrow.x10.q) v(xdut.xrow.x10.qb) v(xdut.xrow.x11.q) v(xdut.xrow.x11.qb) v(xdut.xrow.x12.q) v(xdut.xrow.x12.qb) v(xdut.xrow.x13.q) v(xdut.xrow.x13.qb) v(xdut.xrow.x14.q) v(xdut.xrow.x14.qb) v(xdut.xrow.x15.q) v(xdut.xrow.x15.qb)
+.tran 5p {t0+period+1.2n}
 
 .control
 run
 let idd = -i(Vdd)
 let wwl = v(xdut.wwl)
 let float = v(xdut.float)
-let c0 = v(xdut.xrow.xbit0.q)
-let cb0 = v(xdut.xrow.xbit0.qb)
-let c1 = v(xdut.xrow.xbit1.q)
-let cb1 = v(xdut.xrow.xbit1.qb)
-let c2 = v(xdut.xrow.xbit2.q)
-let cb2 = v(xdut.xrow.xbit2.qb)
-let c3 = v(xdut.xrow.xbit3.q)
-let cb3 = v(xdut.xrow.xbit3.qb)
-let c4 = v(xdut.xrow.xbit4.q)
-let cb4 = v(xdut.xrow.xbit4.qb)
-let c5 = v(xdut.xrow.xbit5.q)
-let cb5 = v(xdut.xrow.xbit5.qb)
-let c6 = v(xdut.xrow.xbit6.q)
-let cb6 = v(xdut.xrow.xbit6.qb)
-let c7 = v(xdut.xrow.xbit7.q)
-let cb7 = v(xdut.xrow.xbit7.qb)
-let c8 = v(xdut.xrow.xbit8.q)
-let cb8 = v(xdut.xrow.xbit8.qb)
-let c9 = v(xdut.xrow.xbit9.q)
-let cb9 = v(xdut.xrow.xbit9.qb)
-let c10 = v(xdut.xrow.xbit10.q)
-let cb10 = v(xdut.xrow.xbit10.qb)
-let c11 = v(xdut.xrow.xbit11.q)
-let cb11 = v(xdut.xrow.xbit11.qb)
-let c12 = v(xdut.xrow.xbit12.q)
-let cb12 = v(xdut.xrow.xbit12.qb)
-let c13 = v(xdut.xrow.xbit13.q)
-let cb13 = v(xdut.xrow.xbit13.qb)
-let c14 = v(xdut.xrow.xbit14.q)
-let cb14 = v(xdut.xrow.xbit14.qb)
-let c15 = v(xdut.xrow.xbit15.q)
-let cb15 = v(xdut.xrow.xbit15.qb)
+let c0 = v(xdut.xrow.x0.q)
+let cb0 = v(xdut.xrow.x0.qb)
+let c1 = v(xdut.xrow.x1.q)
+let cb1 = v(xdut.xrow.x1.qb)
+let c2 = v(xdut.xrow.x2.q)
+let cb2 = v(xdut.xrow.x2.qb)
+let c3 = v(xdut.xrow.x3.q)
+let cb3 = v(xdut.xrow.x3.qb)
+let c4 = v(xdut.xrow.x4.q)
+let cb4 = v(xdut.xrow.x4.qb)
+let c5 = v(xdut.xrow.x5.q)
+let cb5 = v(xdut.xrow.x5.qb)
+let c6 = v(xdut.xrow.x6.q)
+let cb6 = v(xdut.xrow.x6.qb)
+let c7 = v(xdut.xrow.x7.q)
+let cb7 = v(xdut.xrow.x7.qb)
+let c8 = v(xdut.xrow.x8.q)
+let cb8 = v(xdut.xrow.x8.qb)
+let c9 = v(xdut.xrow.x9.q)
+let cb9 = v(xdut.xrow.x9.qb)
+let c10 = v(xdut.xrow.x10.q)
+let cb10 = v(xdut.xrow.x10.qb)
+let c11 = v(xdut.xrow.x11.q)
+let cb11 = v(xdut.xrow.x11.qb)
+let c12 = v(xdut.xrow.x12.q)
+let cb12 = v(xdut.xrow.x12.qb)
+let c13 = v(xdut.xrow.x13.q)
+let cb13 = v(xdut.xrow.x13.qb)
+let c14 = v(xdut.xrow.x14.q)
+let cb14 = v(xdut.xrow.x14.qb)
+let c15 = v(xdut.xrow.x15.q)
+let cb15 = v(xdut.xrow.x15.qb)
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt vdd idd clk we re boost_en sic_en d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 wwl float c0 cb0 c1 cb1 c2 cb2 c3 cb3 c4 cb4 c5 cb5 c6 cb6 c7 cb7 c8 cb8 c9 cb9 c10 cb10 c11 cb11 c12 cb12 c13 cb13 c14 cb14 c15 cb15

@@ -4,7 +4,7 @@ ustboost write and read-back
 .include spice/ustboost.spice
 
 .param vdd=1.5
-.param period=10n t0=2n tr=100p th=0.6n
+.param period=10n t0=2n tr=100p th=1n
 .param boost_level={vdd <= 1.5 ? vdd : 0}
 .param t1_code0=1 t1_code1=0 t2_code0=1 t2_code1=1 t2_code2=0
 
@@ -13,7 +13,7 @@ Vdd vdd 0 {vdd}
 Vbench vddb 0 {vdd}
 
 * clock and cycle kind
-Vclk clk_in 0 pulse(0 {vdd} {t0} {tr} {tr} {period/2-tr} {period})
+Vclk clk_in 0 pulse(0 {vdd} {t0} {tr} {tr} {period/2-tr} {period} 6)
 Vwe we_in 0 pulse({vdd} 0 {t0+th} {tr} {tr} {period-tr} {2*period})
 Vre re_in 0 pulse(0 {vdd} {t0+th} {tr} {tr} {period-tr} {2*period})
 
@@ -33,7 +33,7 @@ Vdodd dodd_in 0 pwl(0 {vdd} {t0+th} {vdd} {t0+th+tr} 0 {t0+period+th} 0 {t0+peri
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 + v(xdut.xslice.wwl) v(xdut.xslice.float) v(xdut.xslice.wbl0) v(xdut.xslice.wblx0)
-.tran 5p {t0+6*period+1n}
+.tran 5p {t0+6*period+1.2n}
 
 .control
 run

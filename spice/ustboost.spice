@@ -8,7 +8,7 @@
 Xcontrol CLK WE RE BOOST_EN SIC_EN T1_DONE T2_DONE T2_END HOLD RUN WWL_EN FLOAT HDR_OFF
 + BL_EN PRE RWL_EN PCH_N BOOST SIC VDD VSS write_control
 Xreplica RUN T1_0 T1_1 T1_DONE VDD VSS replica_delay
-Xdelay T1_DONE T2_0 T2_1 T2_2 T2_DONE T2_END VDD VSS delay_line
+Xdelay BL_EN T2_0 T2_1 T2_2 T2_DONE T2_END VDD VSS delay_line
 
 * selected row and the other 15 row drivers
 Xrow HOLD SEL WWL_EN FLOAT HDR_OFF RWL_EN

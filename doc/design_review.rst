@@ -1,0 +1,120 @@
+Design review
+=============
+
+The plan of the slice was reviewed against the specification before any circuit was drawn. Each
+finding below was shown with a concrete failing case, and the plan was changed before design work
+started. The last column names the bench figure, row or recorded run that covers the finding. A
+test marked "not yet run" belongs to a part that is not built yet and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A control without state restarts the write while CLK and WE stay high (about three writes
+       per high phase at tt), and the falling edge can cut a write short at ff_hot.
+     - blocking
+     - Run flag in ``write_control``, set by a pulse from the rising CLK edge and cleared by
+       T2_END. The replica starts from the flag, the delay line from T1_DONE, and both reset when
+       the flag clears.
+     - ``rw`` prints WWL and FLOAT pulses per write (``writeN_wwl_pulses``, ``writeN_float_pulses``,
+       exactly 1) and the WWL level when the data WBL falls (``writeN_wwl_at_wbl_fall_pct``).
+   * - 2
+     - The controller's outputs change inside the write that its edge launched, so the old row
+       stays on with both WBLs low and a new row floats at half swing.
+     - blocking
+     - Input latches in the slice (SEL in ``wwl_driver``, D in ``wbl_driver``, WE, RE and the mode
+       pins in ``write_control``), closed by HOLD from the rising edge until the cycle ends.
+     - ``rw`` and ``boost`` change every input right after the hold time. The controller through
+       d_cosim is not yet run.
+   * - 3
+     - The boost is largest with fast NMOS, hot and at 1.50 V, about twice the slow cold figure, so
+       a design centred at slow cold 1.50 V peaks at 1.93 to 2.0 V.
+     - blocking
+     - The floor is designed at slow NMOS, cold, 1.20 V and the ceiling at fast NMOS, hot, 1.50 V,
+       with the WWL capacitance held near 35 to 40 fF.
+     - Rows ``wwl_overshoot`` and ``wwl_peak`` (``boost`` at every corner).
+   * - 4
+     - In this PDK fs is slow NMOS with fast PMOS, so the first corner list put the hardest write
+       and the worst bitline leakage on the easy skews.
+     - serious
+     - Corners fs_cold (fs, 1.20 V, -40 C) and sf_hot (sf, 1.80 V, 125 C).
+     - Every row, at the locked corners.
+   * - 5
+     - With its gate at VDD, P1 leaks 0.76 uA from a WWL 250 mV above VDD at ff, 125 C, so the
+       overshoot droops 30% in about 3 ns.
+     - blocking
+     - After the turn-off kick a small PMOS ties P1's gate to WWL. P1's WWL-side drain is shared
+       by two fingers.
+     - Row ``droop`` (``droop`` bench at ff_hot) and the P1 leakage sweep in the design notes.
+   * - 6
+     - Sixteen WBLs rising in 0.15 ns push 65 to 100 uA into the driven WWL at 1.80 V in
+       collapse-only mode, a bump of 60 to 110 mV.
+     - serious
+     - Outside boost mode the data bitline rises through a weak pull-up only.
+     - Row ``wwl_peak`` at 1.80 V.
+   * - 7
+     - The write-time budget left out the control stages, so the real chain at ss_cold is 5.0 to
+       7.5 ns against the 6 ns limit.
+     - serious
+     - The budget is the full chain. LVT devices are allowed in the control, delays, predrivers and
+       bitline drivers, never on the floating WWL or in the cell.
+     - Row ``write_time``. ``boost`` prints each segment of the chain.
+   * - 8
+     - The 15 unselected row drivers load the row controls by 35 to 70 fF, so FLOAT would reach P1
+       after the WBLs start to rise in silicon.
+     - serious
+     - ``row_load`` on WWL_EN, FLOAT, HDR_OFF and RWL_EN, and BL_EN taken from the loaded FLOAT net.
+     - ``boost`` prints ``p1_gate_to_wbl_skew_ns`` (P1's gate at 90% to the first WBL at 10%).
+   * - 9
+     - Collapse-only writes were judged only at their easiest corner.
+     - serious
+     - Row ``patterns`` runs at 1.20, 1.51 and 1.80 V at every corner.
+     - Row ``patterns``.
+   * - 10
+     - With T1 = 3 and T2 = 7 at ss_cold a stateless chain is still clearing when the next write
+       starts.
+     - serious
+     - The run flag and stage resets of finding 1. The datasheet gives the code range that ends
+       within the cycle at ss_cold.
+     - ``make codes``: two back-to-back writes of opposite data and a read at ss_cold with
+       T1 = 3 and T2 = 7.
+   * - 11
+     - The first bench plan did not fit CI time, on two cores above all.
+     - blocking
+     - The extracted core is simulated once through ``boost_row``'s layout key, ``mc`` is one write
+       without read columns, each planted circuit fault aims at a row of one point, and a run table
+       budgets the configurations.
+     - The timed ``signoff run`` in the run table of the README.
+   * - 12
+     - A WWL wire estimate left beside an extracted row counts its wire twice and cuts the
+       overshoot by about 20%.
+     - serious
+     - ``boost_row`` brings WWL, RWL and VVDD out as ports. Their estimates hang in
+       ``ustboost.spice`` and go when the row is drawn.
+     - Not yet run (the core is not drawn).
+   * - 13
+     - A fixed-capacitance boost model misses by 3.5 to 6.5% of VDD because the pass devices'
+       coupling changes as they cut off.
+     - serious
+     - The model is the end-state charge balance on the floating WWL, with each term from block runs
+       at the same corner and VDD.
+     - Row ``model_overshoot``, not yet run (the model is not built).
+   * - 14
+     - The controller's timing at ss_n40C_1v28 does not cover 1.20 V, where gates are 1.4 to 1.8
+       times slower.
+     - serious
+     - The flow script asks for a setup slack of at least 45% of the period at ss_n40C_1v28.
+     - The ``flow`` bench, not yet run (the controller is not built).
+   * - 15
+     - A configuration of kind models cannot be of kind analog, so the binding rows would stay on
+       the schematic.
+     - minor
+     - The layout key of ``boost_row`` goes in ``signoff/ustboost.toml``, and
+       ``signoff/boost_row.toml`` keeps the drawn checks and ``core_overshoot``.
+     - Not yet run (the core is not drawn).
