@@ -1,0 +1,54 @@
+Design notes
+============
+
+Each entry is a failure met while the slice was designed, with its cause and its fix. Figures
+are from the schematic, at the bench and corner named.
+
+Float ended before the bitlines rose
+------------------------------------
+
+In the first wiring of the slice the delay line started from T1_DONE, as FLOAT does. At tt and
+1.20 V (``boost``) T2_DONE came 0.43 ns after FLOAT, while the data WBL crossed 50% 1.2 ns after
+FLOAT, because the loaded FLOAT net, the two delay inverters before BL_EN and the bitline driver
+together take longer than the shortest T2. The WWL was restored before any bitline coupled into
+it, so the writes passed with no boost at all. The delay line now starts from BL_EN, so T2 times
+the boost window itself in every mode, and the same run gave 22.8% of overshoot.
+
+Input changed before the latches closed
+---------------------------------------
+
+The benches first changed each input 0.6 ns after the source edge of CLK. At ss_cold and 1.20 V
+the buffered CLK reached the slice 0.9 ns after its source edge, and HOLD rose 0.8 ns after that,
+so bit 0 latched the data of the next cycle and its write failed. The benches now change inputs
+1.0 ns after the clock edge at every corner, and the control is sized to bring the hold time
+(CLK to HOLD) under that at ss_cold.
+
+Partial last cycle in the benches
+---------------------------------
+
+A free-running CLK source started a seventh cycle just before the end of the ``rw`` run, and the
+post-processing rightly refused a cycle cut short. Each bench now gives the clock source its
+number of pulses.
+
+Row controls too heavy
+----------------------
+
+The first row driver loaded WWL_EN by 10.6 fF and FLOAT by 13.7 fF, and its kick gate switched in
+all 15 unselected rows. With 16 rows that is about 170 and 220 fF, which made CLK to the P1 gate
+1.03 ns at tt and 1.20 V and put 2.36 pJ of the 5.95 pJ write (``rw`` at tt, 1.50 V) into
+``write_control``, against the 6 pJ limit. Each control is now gated by the latched SEL in a small
+first gate inside the row driver, and the kick only switches in the selected row.
+
+Bench drivers for the row controls
+----------------------------------
+
+The ``droop`` bench drives the row controls itself. Through ``sky130_fd_sc_hd__buf_2`` the FLOAT
+net, loaded by ``row_load``, took 1.4 ns to rise at ff_hot, so the bitlines rose before P1 was
+off. The bench now drives the nets that ``write_control`` drives in the slice through
+``sky130_fd_sc_hd__buf_16``.
+
+Model bins of wide fingers
+--------------------------
+
+NMOS fingers of 3.0 and 3.5 um width stopped ngspice at ff with no valid model bin, so N1 uses
+fingers of 2.5 um.
