@@ -30,6 +30,17 @@ A free-running CLK source started a seventh cycle just before the end of the ``r
 post-processing rightly refused a cycle cut short. Each bench now gives the clock source its
 number of pulses.
 
+Cells slow to recover after the float
+-------------------------------------
+
+With a 1 um header the boosted write at ss_cold and 1.20 V (``boost``) took 7.06 ns against the
+6 ns limit. The WWL was back low 4.6 ns after the clock edge, but the rising cell node then took
+2.6 ns to climb from 0.58 V to 90% of VDD, because the cell supply recovers through the header
+and a standard PMOS has little overdrive there. The header only decides the supply during the
+first part of the write, since it is released for the float, so it was widened. At 2, 3 and 4 um
+the same run gave 6.13, 5.82 and 5.66 ns, and 4 um was kept. The write energy at tt and 1.50 V
+(``rw``) stayed at 4.54 pJ.
+
 Row controls too heavy
 ----------------------
 

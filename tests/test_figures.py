@@ -87,3 +87,17 @@ def test_mc_finds_a_bit_that_did_not_flip():
     figures = mc_figures(table)
     assert figures["failed_bits"] == 1
     assert figures["worst_flip_pct"] == pytest.approx(-100, abs=0.5)
+
+
+def test_a_cycle_cut_short_by_the_end_of_the_run_fails():
+    table = slice_table(RW, [10, 10, 10])
+    keep = table["time"] < table["time"][-1] - 3e-9
+    with pytest.raises(WaveError):
+        rw_figures({name: values[keep] for name, values in table.items()})
+
+
+def test_an_input_between_the_rails_fails():
+    table = slice_table(RW, [10, 10, 10])
+    table["we"] = np.full(table["time"].size, 0.5 * VDD)
+    with pytest.raises(WaveError):
+        rw_figures(table)
