@@ -29,7 +29,7 @@ Vdodd dodd_in 0 pwl(0 {vdd} {t0+period+th} {vdd} {t0+period+th+tr} 0)
 
 .save v(vdd) i(Vdd) v(clk) v(we) v(re) v(boost_en) v(sic_en)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
-+ v(xdut.xslice.wwl) v(xdut.xslice.float) v(xdut.xslice.t2_done)
++ v(xdut.xslice.wwl) v(xdut.xslice.float) v(xdut.xslice.t2_done) v(xdut.xslice.vvdd)
 + v(xdut.xslice.xrow.xdrv.p1_gate) v(xdut.xslice.xrow.xdrv.n1_gate)
 + v(xdut.xslice.xrow.x0.q) v(xdut.xslice.xrow.x0.qb) v(xdut.xslice.xrow.x1.q) v(xdut.xslice.xrow.x1.qb) v(xdut.xslice.xrow.x2.q) v(xdut.xslice.xrow.x2.qb) v(xdut.xslice.xrow.x3.q) v(xdut.xslice.xrow.x3.qb) v(xdut.xslice.xrow.x4.q) v(xdut.xslice.xrow.x4.qb) v(xdut.xslice.xrow.x5.q) v(xdut.xslice.xrow.x5.qb) v(xdut.xslice.xrow.x6.q) v(xdut.xslice.xrow.x6.qb) v(xdut.xslice.xrow.x7.q) v(xdut.xslice.xrow.x7.qb) v(xdut.xslice.xrow.x8.q) v(xdut.xslice.xrow.x8.qb) v(xdut.xslice.xrow.x9.q) v(xdut.xslice.xrow.x9.qb) v(xdut.xslice.xrow.x10.q) v(xdut.xslice.xrow.x10.qb) v(xdut.xslice.xrow.x11.q) v(xdut.xslice.xrow.x11.qb) v(xdut.xslice.xrow.x12.q) v(xdut.xslice.xrow.x12.qb) v(xdut.xslice.xrow.x13.q) v(xdut.xslice.xrow.x13.qb) v(xdut.xslice.xrow.x14.q) v(xdut.xslice.xrow.x14.qb) v(xdut.xslice.xrow.x15.q) v(xdut.xslice.xrow.x15.qb)
 + v(xdut.xslice.wbl0) v(xdut.xslice.wblx0) v(xdut.xslice.wbl1) v(xdut.xslice.wblx1) v(xdut.xslice.wbl2) v(xdut.xslice.wblx2) v(xdut.xslice.wbl3) v(xdut.xslice.wblx3) v(xdut.xslice.wbl4) v(xdut.xslice.wblx4) v(xdut.xslice.wbl5) v(xdut.xslice.wblx5) v(xdut.xslice.wbl6) v(xdut.xslice.wblx6) v(xdut.xslice.wbl7) v(xdut.xslice.wblx7) v(xdut.xslice.wbl8) v(xdut.xslice.wblx8) v(xdut.xslice.wbl9) v(xdut.xslice.wblx9) v(xdut.xslice.wbl10) v(xdut.xslice.wblx10) v(xdut.xslice.wbl11) v(xdut.xslice.wblx11) v(xdut.xslice.wbl12) v(xdut.xslice.wblx12) v(xdut.xslice.wbl13) v(xdut.xslice.wblx13) v(xdut.xslice.wbl14) v(xdut.xslice.wblx14) v(xdut.xslice.wbl15) v(xdut.xslice.wblx15)
@@ -41,6 +41,7 @@ let idd = -i(Vdd)
 let wwl = v(xdut.xslice.wwl)
 let float = v(xdut.xslice.float)
 let t2_done = v(xdut.xslice.t2_done)
+let vvdd = v(xdut.xslice.vvdd)
 let pg = v(xdut.xslice.xrow.xdrv.p1_gate)
 let ng = v(xdut.xslice.xrow.xdrv.n1_gate)
 let c0 = v(xdut.xslice.xrow.x0.q)
@@ -109,6 +110,6 @@ let wbl15 = v(xdut.xslice.wbl15)
 let wblx15 = v(xdut.xslice.wblx15)
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt vdd idd clk we re boost_en sic_en d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 wwl float t2_done pg ng c0 cb0 c1 cb1 c2 cb2 c3 cb3 c4 cb4 c5 cb5 c6 cb6 c7 cb7 c8 cb8 c9 cb9 c10 cb10 c11 cb11 c12 cb12 c13 cb13 c14 cb14 c15 cb15 wbl0 wblx0 wbl1 wblx1 wbl2 wblx2 wbl3 wblx3 wbl4 wblx4 wbl5 wblx5 wbl6 wblx6 wbl7 wblx7 wbl8 wblx8 wbl9 wblx9 wbl10 wblx10 wbl11 wblx11 wbl12 wblx12 wbl13 wblx13 wbl14 wblx14 wbl15 wblx15
+wrdata waves.txt vdd idd clk we re boost_en sic_en d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 wwl float t2_done vvdd pg ng c0 cb0 c1 cb1 c2 cb2 c3 cb3 c4 cb4 c5 cb5 c6 cb6 c7 cb7 c8 cb8 c9 cb9 c10 cb10 c11 cb11 c12 cb12 c13 cb13 c14 cb14 c15 cb15 wbl0 wblx0 wbl1 wblx1 wbl2 wblx2 wbl3 wblx3 wbl4 wblx4 wbl5 wblx5 wbl6 wblx6 wbl7 wblx7 wbl8 wblx8 wbl9 wblx9 wbl10 wblx10 wbl11 wblx11 wbl12 wblx12 wbl13 wblx13 wbl14 wblx14 wbl15 wblx15
 .endc
 .end

@@ -38,9 +38,9 @@ def main(argv):
     top.legend(loc="upper right", fontsize=8)
     top.set_title(f"Boosted write of 0xAAAA over 0x5555 at VDD = {vdd:.2f} V")
 
-    for bit, color in ((0, "tab:green"), (1, "tab:purple")):
-        bottom.plot(shown, table[f"c{bit}"][keep], color=color, label=f"bit {bit} Q")
-        bottom.plot(shown, table[f"cb{bit}"][keep], color=color, linestyle="--", label=f"bit {bit} QB")
+    bottom.plot(shown, table["c0"][keep], color="tab:green", label="bit 0 Q")
+    bottom.plot(shown, table["cb0"][keep], color="tab:purple", label="bit 0 QB")
+    bottom.plot(shown, table["vvdd"][keep], color="tab:orange", linestyle="--", label="VVDD")
     bottom.set_xlabel("time after CLK (ns)")
     bottom.set_ylabel("V")
     bottom.legend(loc="upper right", fontsize=8, ncol=2)
