@@ -14,8 +14,8 @@ Xpass_n1 drive_b VDD p1_gate VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0
 Xpass_p1 drive_b VSS p1_gate VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Replica P1 and N1
-Xp1_p1 wwl p1_gate VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
-Xn1_n1 wwl drive_b VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
+Xp1_p1 wwl p1_gate VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ with its load, puts T1_DONE at code 0 near the row WWL at 90% at ss -40 C
+Xn1_n1 wwl drive_b VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16 $ discharges the replica WWL as soon as RUN falls
 
 * Pass device gates
 Xcell_n1 VSS wwl VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -36,7 +36,7 @@ Xcell_n15 VSS wwl VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 Xcell_n16 VSS wwl VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Sense
-Xsense_n1 sense_b wwl VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+Xsense_n1 sense_b wwl VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ wide NMOS raises the trip point toward the top of the WWL swing
 Xsense_p1 sense_b wwl VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xsensei_n1 tap0 sense_b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xsensei_p1 tap0 sense_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -104,7 +104,7 @@ Xpairhi_p4 pairhi_sp pick3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.2
 * T1_DONE driver
 Xdone_n1 T1_DONE pair_low_b done_s1 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdone_n2 done_s1 pair_high_b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xdone_p1 T1_DONE pair_low_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdone_p1 T1_DONE pair_low_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ T1_DONE drives the FLOAT and header decode
 Xdone_p2 T1_DONE pair_high_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends replica_delay
