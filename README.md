@@ -44,6 +44,8 @@ and collapse-only mode above it.
 
 The table is the `spec/table.md` of `signoff run signoff/ustboost.toml -j 8` on the design of
 commit 87bad96, and every figure comes from the schematic (no block is drawn or extracted yet).
+The later commits change comments, documents and one probe of the `boost` bench, and `.ci/run`
+on a clean clone of commit 060c581 gave the same values.
 Each row is judged at every locked corner (tt, ss_cold, ff_hot, fs_cold, sf_hot) unless the row
 names fewer, and the worst value is given with the corner and supply where it occurs.
 
