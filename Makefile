@@ -34,9 +34,10 @@ check: test signoff
 	@echo "check: pending items"
 	@cat signoff/pending
 
-# code range check at ss_cold with the longest T1 and T2 codes, recorded outside CI
+# code range checks, recorded outside CI: the longest codes at ss_cold, the shortest at sf_hot in collapse-only mode
 codes:
 	signoff sim signoff/ustboost.toml codes --corner ss_cold --at vdd=1.2
+	signoff sim signoff/ustboost.toml rw --corner sf_hot --at vdd=1.8 --at t1_code0=0 --at t2_code0=0 --at t2_code1=0
 
 clean:
 	rm -rf build spec

@@ -22,6 +22,16 @@ def test_rw_counts_no_error_and_one_pulse_per_write():
     assert figures["write1_wwl_at_wbl_fall_pct"] < 10
 
 
+def test_rw_counts_a_runt_header_pulse_after_the_write():
+    table = slice_table(RW, [10, 10, 10])
+    time = table["time"]
+    runt = (time > 6.2e-9) & (time < 6.4e-9)
+    table["hdr_off"][runt] = 0.35 * VDD
+    figures = rw_figures(table)
+    assert figures["write1_hdr_off_pulses"] == 2
+    assert figures["write2_hdr_off_pulses"] == 1
+
+
 def test_rw_counts_every_wrong_bit():
     assert rw_figures(slice_table(RW, [10, 10, 10], read_flip=0x0101))["errors"] == 6
 

@@ -82,6 +82,7 @@ def rw_figures(table):
     time = table["time"]
     wwl = signal(table, "wwl")
     float_net = signal(table, "float")
+    header_off = signal(table, "hdr_off")
     current = signal(table, "idd")
     voltage = signal(table, "vdd")
     figures = {}
@@ -99,6 +100,7 @@ def rw_figures(table):
             written = cycle["data"]
             figures[f"{label}_wwl_pulses"] = count_pulses(time, wwl, 0.5 * vdd, cycle["edge"], cycle["end"])
             figures[f"{label}_float_pulses"] = count_pulses(time, float_net, 0.5 * vdd, cycle["edge"], cycle["end"])
+            figures[f"{label}_hdr_off_pulses"] = count_pulses(time, header_off, 0.25 * vdd, cycle["edge"], cycle["end"])
             fall = first_crossing(time, signal(table, data_bitline(cycle, 0)), 0.5 * vdd, -1,
                                   cycle["edge"], cycle["end"])
             figures[f"{label}_wwl_at_wbl_fall_pct"] = 100.0 * value_at(time, wwl, fall) / vdd
