@@ -14,6 +14,15 @@ together take longer than the shortest T2. The WWL was restored before any bitli
 it, so the writes passed with no boost at all. The delay line now starts from BL_EN, so T2 times
 the boost window itself in every mode, and the same run gave 22.8% of overshoot.
 
+Header pulse after a collapse-only write
+----------------------------------------
+
+Once the delay line started from BL_EN, the end of a write became a race. T2_END drops BL_EN, the
+delay line resets and T2_DONE falls, while RUN clears and the replica resets T1_DONE. FLOAT and
+HDR_OFF were decoded from T1_DONE and T2_DONE alone, so in collapse-only mode with the shortest
+codes at sf_hot and 1.80 V (``rw`` with T1 = 0 and T2 = 0) HDR_OFF gave a second pulse after
+every write. RUN is now kept in both decodes, and the same run gives one pulse a write.
+
 Input changed before the latches closed
 ---------------------------------------
 

@@ -118,3 +118,36 @@ test marked "not yet run" belongs to a part that is not built yet and stands in 
      - The layout key of ``boost_row`` goes in ``signoff/ustboost.toml``, and
        ``signoff/boost_row.toml`` keeps the drawn checks and ``core_overshoot``.
      - Not yet run (the core is not drawn).
+
+Review of the delay line start
+------------------------------
+
+The slice starts the T2 delay line from BL_EN rather than from T1_DONE (see the design notes).
+That change was reviewed in the same way, from the netlists and from simulations of the slice at
+the corners, and gave the findings below. The end-of-write races that held are the WWL_EN and
+BL_EN re-assertion (3 to 7 gate stages of margin) and FLOAT in boost mode (85 ps at ff_hot).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - In collapse-only mode with T1 = 0 and T2 = 0 at sf_hot and 1.80 V, the delay line resets
+       T2_DONE about 3 gate stages before the replica resets T1_DONE, so HDR_OFF gives a second
+       pulse after every write.
+     - serious
+     - RUN is kept in the FLOAT and HDR_OFF decode, so both stay low once the run flag clears.
+     - ``make codes`` (``rw`` at sf_hot, 1.80 V, shortest codes) prints ``writeN_hdr_off_pulses``:
+       2 before the fix, 1 after it.
+   * - 17
+     - With T1 = 3 and T2 = 7 at ss_cold and 1.20 V the data bitline falls 8.5 ns after the clock
+       edge, but T2_DONE is still resetting at the next edge and the next WWL_EN comes 40 ps late.
+     - minor
+     - None yet. The writes pass, and the code range that the datasheet gives must leave the
+       whole reset, not only the bitline fall, inside the cycle.
+     - ``make codes`` (``codes`` at ss_cold), 0 errors.

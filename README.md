@@ -42,12 +42,11 @@ and collapse-only mode above it.
 
 ## Results
 
-The table is the `spec/table.md` of `signoff run signoff/ustboost.toml -j 8` on the design of
-commit 87bad96, and every figure comes from the schematic (no block is drawn or extracted yet).
-The later commits change comments, documents and one probe of the `boost` bench, and `.ci/run`
-on a clean clone of commit 060c581 gave the same values.
-Each row is judged at every locked corner (tt, ss_cold, ff_hot, fs_cold, sf_hot) unless the row
-names fewer, and the worst value is given with the corner and supply where it occurs.
+The table is the `spec/table.md` of `.ci/run` (which runs `make check`, and so
+`signoff run signoff/ustboost.toml -j 8`) on a clean clone of commit 8bc3c6a, and every figure
+comes from the schematic (no block is drawn or extracted yet). Each row is judged at every
+locked corner (tt, ss_cold, ff_hot, fs_cold, sf_hot) unless the row names fewer, and the worst
+value is given with the corner and supply where it occurs.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -58,40 +57,42 @@ names fewer, and the worst value is given with the corner and supply where it oc
 | wwl_peak: peak WWL at 1.50 V (boost) and 1.80 V (collapse-only) | at most 1.90 V | 1.845 V | sf_hot, 1.50 V |
 | droop: overshoot lost over 10 ns | under 30% | 15.0% | ff_hot, 1.50 V |
 | mismatch_write: bits not written in 40 samples | 0 bits | 0 bits | ss_cold, 1.20 V |
-| write_time: clock edge to both cell nodes at 90% with WWL low | at most 6 ns | 5.66 ns | ss_cold, 1.20 V |
-| write_energy: energy from VDD for one 16-bit write | at most 6 pJ | 4.54 pJ | tt, 1.50 V |
+| write_time: clock edge to both cell nodes at 90% with WWL low | at most 6 ns | 5.79 ns | ss_cold, 1.20 V |
+| write_energy: energy from VDD for one 16-bit write | at most 6 pJ | 4.58 pJ | tt, 1.50 V |
 | model_overshoot, logic rows | | not built | see `signoff/pending` |
 
-The same run also prints figures that no row holds. The ratio of the overshoot at ff_hot and 1.50 V
-(22.7%) to that at ss_cold and 1.20 V (17.5%) is 1.30. The skew from P1's gate at 90% to the first data
-bitline at 10% is 0.07 to 0.12 ns at every boost point except ss_cold at 1.20 V, where it is
-0.0005 ns. The worst split of a cell at restore over the 40 mismatch samples is 37.6% of VDD.
-Every write gives exactly one WWL pulse and, in boost mode only, one FLOAT pulse, and the WWL
-is within 0.5% of VDD of ground when the data bitline falls. At ss_cold and 1.20 V with T1 = 3 and T2 = 7
-(`make codes`, run on the same design) two back-to-back writes of opposite data and a read gave
-0 errors, and the data bitline fell 8.5 ns after the clock edge, 1.5 ns before the next edge.
+The same run also prints figures that no row holds. The ratio of the overshoot at ff_hot and
+1.50 V (22.7%) to that at ss_cold and 1.20 V (17.5%) is 1.30. The skew from P1's gate at 90% to
+the first data bitline at 10% is 0.07 to 0.12 ns at every boost point except ss_cold at 1.20 V,
+where it is 0.0006 ns. The worst split of a cell at restore over the 40 mismatch samples is
+37.2% of VDD. Every write gives exactly one WWL pulse and one HDR_OFF pulse and, in boost mode
+only, one FLOAT pulse, and the WWL is within 0.5% of VDD of ground when the data bitline falls.
+`make codes` on the same commit gave 0 errors in both of its runs. At ss_cold and 1.20 V with
+T1 = 3 and T2 = 7, two back-to-back writes of opposite data and a read passed, and the data
+bitline fell 8.6 ns after the clock edge, 1.4 ns before the next edge. In collapse-only mode at
+sf_hot and 1.80 V with T1 = 0 and T2 = 0 every write gave one HDR_OFF pulse.
 
 ![Boosted write at tt and 1.20 V](doc/boost_write_tt_1v2.png)
 
-The plot is `make sim` on the same design (schematic, tt, 1.20 V). The cell supply VVDD falls
-to about 0.93 V while both bitlines are low and to 0.68 V once the header is released, and the
-kick of P1's gate lifts the WWL to 1.26 V before the bitlines rise, and the rising bitline then
-lifts the floating WWL to 1.45 V.
+The plot is `make sim` (schematic, tt, 1.20 V) on the design of commit 8bc3c6a. The cell
+supply VVDD falls to about 0.93 V while both bitlines are low and to 0.68 V once the header is
+released. The kick of P1's gate lifts the WWL to 1.26 V before the bitlines rise, and the rising
+bitline then lifts the floating WWL to 1.45 V.
 
 ### Run time
 
-One `signoff run` of `signoff/ustboost.toml` took 9.8 minutes on 8 cores (`-j 8`). Each bench's
-`minutes` in the configuration is about twice its longest run there.
+The `signoff run` of that CI run took 9.5 minutes on 8 cores (`-j 8`), and the whole `.ci/run`
+9.6 minutes. Each bench's `minutes` in the configuration is about twice its longest run there.
 
 | Bench | Runs | Minutes a run | Core-minutes |
 |---|---|---|---|
-| `rw` | 16 | 1.9 | 30.3 |
-| `boost` | 15 | 1.3 | 19.6 |
-| `droop` | 1 | 0.4 | 0.4 |
-| `mc` | 40 | 0.65 | 25.9 |
-| all | 72 | | 76.2 |
+| `rw` | 16 | 2.0 | 32.7 |
+| `boost` | 15 | 1.5 | 21.9 |
+| `droop` | 1 | 0.5 | 0.5 |
+| `mc` | 40 | 0.5 | 19.6 |
+| all | 72 | | 74.8 |
 
-From its 76 core-minutes, the run is estimated at about 40 minutes on 2 cores (not run there).
+From its 75 core-minutes, the run is estimated at about 40 minutes on 2 cores (not run there).
 
 ## Using it
 
@@ -103,7 +104,7 @@ GNU make and Python 3. The make targets install the Python packages that the pro
 |---|---|
 | `make sim` | One boosted write of 0xAAAA over 0x5555 at the typical corner and 1.20 V. It prints the bench figures and writes `build/sim.png` with WWL, P1's gate, bit 0's bitlines and cell nodes, and VVDD. |
 | `make check` | The measurement tests, then `signoff run` on every configuration in `signoff/`, then the pending list. This is the test command that CI runs (`.ci/run`). |
-| `make codes` | Two back-to-back writes of opposite data and a read at ss_cold with T1 = 3 and T2 = 7, outside CI. |
+| `make codes` | The code range, outside CI: two back-to-back writes of opposite data and a read at ss_cold with T1 = 3 and T2 = 7, and `rw` in collapse-only mode at sf_hot with T1 = 0 and T2 = 0. |
 
 `signoff run` ends with a verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failure stands in `signoff/pending` with its reason, so the slice is not signed off yet.
