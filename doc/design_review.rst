@@ -123,8 +123,8 @@ Review of the delay line start
 ------------------------------
 
 The slice starts the T2 delay line from BL_EN rather than from T1_DONE (see the design notes).
-That change was reviewed in the same way, from the netlists and from simulations of the slice at
-the corners, and gave the findings below. The end-of-write races that held are the WWL_EN and
+That change was reviewed in the same way, from the netlists and from ngspice runs of the slice
+schematic at the corners, and gave the findings below. The end-of-write races that held are the WWL_EN and
 BL_EN re-assertion (3 to 7 gate stages of margin) and FLOAT in boost mode (85 ps at ff_hot).
 
 .. list-table::
@@ -146,7 +146,8 @@ BL_EN re-assertion (3 to 7 gate stages of margin) and FLOAT in boost mode (85 ps
        2 before the fix, 1 after it.
    * - 17
      - With T1 = 3 and T2 = 7 at ss_cold and 1.20 V the data bitline falls 8.5 ns after the clock
-       edge, but T2_DONE is still resetting at the next edge and the next WWL_EN comes 40 ps late.
+       edge, but T2_DONE is still resetting at the next edge and the next WWL_EN comes 40 ps late
+       (schematic, before the fix of row 16).
      - minor
      - None yet. The writes pass, and the code range that the datasheet gives must leave the
        whole reset, not only the bitline fall, inside the cycle.
