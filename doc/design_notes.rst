@@ -57,7 +57,10 @@ The first row driver loaded WWL_EN by 10.6 fF and FLOAT by 13.7 fF, and its kick
 all 15 unselected rows. With 16 rows that is about 170 and 220 fF, which made CLK to the P1 gate
 1.03 ns at tt and 1.20 V and put 2.36 pJ of the 5.95 pJ write (``rw`` at tt, 1.50 V) into
 ``write_control``, against the 6 pJ limit. Each control is now gated by the latched SEL in a small
-first gate inside the row driver, and the kick only switches in the selected row.
+first gate inside the row driver, and the kick only switches in the selected row. Each driver now
+loads every control by 1.9 to 2.9 fF (schematic, tt, 1.50 V), and in the CI run of commit 8bc3c6a
+CLK to the P1 gate took 0.75 ns (``boost`` at tt, 1.20 V) and the write 4.58 pJ (``rw`` at tt,
+1.50 V).
 
 Bench drivers for the row controls
 ----------------------------------
