@@ -5,7 +5,7 @@ CORES ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_OUT := build/signoff/ustboost.sim.boost
 
-.PHONY: all deps sim check test signoff codes clean
+.PHONY: all deps sim check test signoff codes latch clean
 
 all: check
 
@@ -38,6 +38,10 @@ check: test signoff
 codes:
 	signoff sim signoff/ustboost.toml codes --corner ss_cold --at vdd=1.2
 	signoff sim signoff/ustboost.toml rw --corner sf_hot --at vdd=1.8 --at t1_code0=0 --at t2_code0=0 --at t2_code1=0
+
+# input setup and hold at three corners, recorded outside CI
+latch: deps
+	$(PYTHON) scripts/latch_sweep.py
 
 clean:
 	rm -rf build spec

@@ -16,6 +16,7 @@ Vbench vddb 0 {vdd}
 Vclk clk_in 0 pulse(0 {vdd} {t0} {tr} {tr} {period/2-tr} {period} 4)
 Vwe we_in 0 {vdd}
 Vre re_in 0 0
+Vsel sel_in 0 {vdd}
 
 * data by write, even bits 0 1 0 0, odd bits 1 1 0 0
 Vdeven deven_in 0 pwl(0 0 {t0+th} 0 {t0+th+tr} {vdd} {t0+period+th} {vdd} {t0+period+th+tr} 0)
@@ -33,9 +34,11 @@ Vdodd dodd_in 0 pwl(0 {vdd} {t0+period+th} {vdd} {t0+period+th+tr} 0)
 + v(xdut.xslice.xrow.xdrv.p1_gate) v(xdut.xslice.xrow.xdrv.n1_gate)
 + v(xdut.xslice.xrow.x0.q) v(xdut.xslice.xrow.x0.qb) v(xdut.xslice.xrow.x1.q) v(xdut.xslice.xrow.x1.qb) v(xdut.xslice.xrow.x2.q) v(xdut.xslice.xrow.x2.qb) v(xdut.xslice.xrow.x3.q) v(xdut.xslice.xrow.x3.qb) v(xdut.xslice.xrow.x4.q) v(xdut.xslice.xrow.x4.qb) v(xdut.xslice.xrow.x5.q) v(xdut.xslice.xrow.x5.qb) v(xdut.xslice.xrow.x6.q) v(xdut.xslice.xrow.x6.qb) v(xdut.xslice.xrow.x7.q) v(xdut.xslice.xrow.x7.qb) v(xdut.xslice.xrow.x8.q) v(xdut.xslice.xrow.x8.qb) v(xdut.xslice.xrow.x9.q) v(xdut.xslice.xrow.x9.qb) v(xdut.xslice.xrow.x10.q) v(xdut.xslice.xrow.x10.qb) v(xdut.xslice.xrow.x11.q) v(xdut.xslice.xrow.x11.qb) v(xdut.xslice.xrow.x12.q) v(xdut.xslice.xrow.x12.qb) v(xdut.xslice.xrow.x13.q) v(xdut.xslice.xrow.x13.qb) v(xdut.xslice.xrow.x14.q) v(xdut.xslice.xrow.x14.qb) v(xdut.xslice.xrow.x15.q) v(xdut.xslice.xrow.x15.qb)
 + v(xdut.xslice.wbl0) v(xdut.xslice.wblx0) v(xdut.xslice.wbl1) v(xdut.xslice.wblx1) v(xdut.xslice.wbl2) v(xdut.xslice.wblx2) v(xdut.xslice.wbl3) v(xdut.xslice.wblx3) v(xdut.xslice.wbl4) v(xdut.xslice.wblx4) v(xdut.xslice.wbl5) v(xdut.xslice.wblx5) v(xdut.xslice.wbl6) v(xdut.xslice.wblx6) v(xdut.xslice.wbl7) v(xdut.xslice.wblx7) v(xdut.xslice.wbl8) v(xdut.xslice.wblx8) v(xdut.xslice.wbl9) v(xdut.xslice.wblx9) v(xdut.xslice.wbl10) v(xdut.xslice.wblx10) v(xdut.xslice.wbl11) v(xdut.xslice.wblx11) v(xdut.xslice.wbl12) v(xdut.xslice.wblx12) v(xdut.xslice.wbl13) v(xdut.xslice.wblx13) v(xdut.xslice.wbl14) v(xdut.xslice.wblx14) v(xdut.xslice.wbl15) v(xdut.xslice.wblx15)
-.tran 5p {t0+4*period+1.2n}
+* 10 ps steps, because the WWL peak is a 50 ps kick when N1 turns on
+.tran 10p {t0+4*period+1.2n}
 
 .control
+set num_threads=1
 run
 let idd = -i(Vdd)
 let wwl = v(xdut.xslice.wwl)

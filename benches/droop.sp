@@ -57,7 +57,7 @@ Xrow hold sel wwl_en float hdr_off rwl_en
 + wblx0 wblx1 wblx2 wblx3 wblx4 wblx5 wblx6 wblx7 wblx8 wblx9 wblx10 wblx11 wblx12 wblx13 wblx14 wblx15
 + rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
 + wwl rwl vvdd vdd 0 boost_row
-Xrowload wwl_en float hdr_off rwl_en vdd 0 row_load
+Xrowload hold wwl_en float hdr_off rwl_en vdd 0 row_load
 
 * bitline drivers and unselected cells
 Xwrite0 hold d0 bl_en pre boost wbl0 wblx0 vdd 0 wbl_driver
@@ -167,9 +167,10 @@ Cwblx15 wblx15 0 5f
 .ic v(xrow.x15.q)={0} v(xrow.x15.qb)={vdd}
 
 .save v(vdd) v(wwl) v(float) v(wblx0)
-.tran 5p {t_bitline+t_hold+2n}
+.tran 20p {t_bitline+t_hold+2n}
 
 .control
+set num_threads=1
 run
 let wbl_data = v(wblx0)
 set wr_singlescale

@@ -1,7 +1,6 @@
 * Slice inputs through bench buffers
 
 * static pins
-Vsel sel_in 0 {vdd}
 Vboost boost_in 0 {boost_level}
 Vsic sic_in 0 {vdd}
 Vt10 t10_in 0 {t1_code0*vdd}

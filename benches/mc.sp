@@ -16,96 +16,13 @@ Vbench vddb 0 {vdd}
 Vclk clk_in 0 pulse(0 {vdd} {t0} {tr} {tr} {period/2-tr} {4*period})
 Vwe we_in 0 {vdd}
 Vre re_in 0 0
+Vsel sel_in 0 {vdd}
 
 * data 0xAAAA
 Vdeven deven_in 0 0
 Vdodd dodd_in 0 {vdd}
 
 .include benches/inputs.inc
-* write path of the slice, read bitlines held at their precharged level
-Xdut clk we re sel boost_en sic_en t1_0 t1_1 t2_0 t2_1 t2_2
-+ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ pch_n rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 vdd 0 ustboost_write
-Vrbl0 rbl0 0 {vdd}
-Vrbl1 rbl1 0 {vdd}
-Vrbl2 rbl2 0 {vdd}
-Vrbl3 rbl3 0 {vdd}
-Vrbl4 rbl4 0 {vdd}
-Vrbl5 rbl5 0 {vdd}
-Vrbl6 rbl6 0 {vdd}
-Vrbl7 rbl7 0 {vdd}
-Vrbl8 rbl8 0 {vdd}
-Vrbl9 rbl9 0 {vdd}
-Vrbl10 rbl10 0 {vdd}
-Vrbl11 rbl11 0 {vdd}
-Vrbl12 rbl12 0 {vdd}
-Vrbl13 rbl13 0 {vdd}
-Vrbl14 rbl14 0 {vdd}
-Vrbl15 rbl15 0 {vdd}
+.include benches/write_slice.inc
 
-* start at 0x5555
-.ic v(xdut.xrow.x0.q)={vdd} v(xdut.xrow.x0.qb)={0}
-.ic v(xdut.xrow.x1.q)={0} v(xdut.xrow.x1.qb)={vdd}
-.ic v(xdut.xrow.x2.q)={vdd} v(xdut.xrow.x2.qb)={0}
-.ic v(xdut.xrow.x3.q)={0} v(xdut.xrow.x3.qb)={vdd}
-.ic v(xdut.xrow.x4.q)={vdd} v(xdut.xrow.x4.qb)={0}
-.ic v(xdut.xrow.x5.q)={0} v(xdut.xrow.x5.qb)={vdd}
-.ic v(xdut.xrow.x6.q)={vdd} v(xdut.xrow.x6.qb)={0}
-.ic v(xdut.xrow.x7.q)={0} v(xdut.xrow.x7.qb)={vdd}
-.ic v(xdut.xrow.x8.q)={vdd} v(xdut.xrow.x8.qb)={0}
-.ic v(xdut.xrow.x9.q)={0} v(xdut.xrow.x9.qb)={vdd}
-.ic v(xdut.xrow.x10.q)={vdd} v(xdut.xrow.x10.qb)={0}
-.ic v(xdut.xrow.x11.q)={0} v(xdut.xrow.x11.qb)={vdd}
-.ic v(xdut.xrow.x12.q)={vdd} v(xdut.xrow.x12.qb)={0}
-.ic v(xdut.xrow.x13.q)={0} v(xdut.xrow.x13.qb)={vdd}
-.ic v(xdut.xrow.x14.q)={vdd} v(xdut.xrow.x14.qb)={0}
-.ic v(xdut.xrow.x15.q)={0} v(xdut.xrow.x15.qb)={vdd}
-
-.save v(vdd) i(Vdd) v(clk) v(we) v(re) v(boost_en) v(sic_en)
-+ v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
-+ v(xdut.wwl) v(xdut.float) 
-+ v(xdut.xrow.x0.q) v(xdut.xrow.x0.qb) v(xdut.xrow.x1.q) v(xdut.xrow.x1.qb) v(xdut.xrow.x2.q) v(xdut.xrow.x2.qb) v(xdut.xrow.x3.q) v(xdut.xrow.x3.qb) v(xdut.xrow.x4.q) v(xdut.xrow.x4.qb) v(xdut.xrow.x5.q) v(xdut.xrow.x5.qb) v(xdut.xrow.x6.q) v(xdut.xrow.x6.qb) v(xdut.xrow.x7.q) v(xdut.xrow.x7.qb) v(xdut.xrow.x8.q) v(xdut.xrow.x8.qb) v(xdut.xrow.x9.q) v(xdut.xrow.x9.qb) v(xdut.xrow.x10.q) v(xdut.xrow.x10.qb) v(xdut.xrow.x11.q) v(xdut.xrow.x11.qb) v(xdut.xrow.x12.q) v(xdut.xrow.x12.qb) v(xdut.xrow.x13.q) v(xdut.xrow.x13.qb) v(xdut.xrow.x14.q) v(xdut.xrow.x14.qb) v(xdut.xrow.x15.q) v(xdut.xrow.x15.qb)
-.tran 5p {t0+period+1.2n}
-
-.control
-run
-let idd = -i(Vdd)
-let wwl = v(xdut.wwl)
-let float = v(xdut.float)
-let c0 = v(xdut.xrow.x0.q)
-let cb0 = v(xdut.xrow.x0.qb)
-let c1 = v(xdut.xrow.x1.q)
-let cb1 = v(xdut.xrow.x1.qb)
-let c2 = v(xdut.xrow.x2.q)
-let cb2 = v(xdut.xrow.x2.qb)
-let c3 = v(xdut.xrow.x3.q)
-let cb3 = v(xdut.xrow.x3.qb)
-let c4 = v(xdut.xrow.x4.q)
-let cb4 = v(xdut.xrow.x4.qb)
-let c5 = v(xdut.xrow.x5.q)
-let cb5 = v(xdut.xrow.x5.qb)
-let c6 = v(xdut.xrow.x6.q)
-let cb6 = v(xdut.xrow.x6.qb)
-let c7 = v(xdut.xrow.x7.q)
-let cb7 = v(xdut.xrow.x7.qb)
-let c8 = v(xdut.xrow.x8.q)
-let cb8 = v(xdut.xrow.x8.qb)
-let c9 = v(xdut.xrow.x9.q)
-let cb9 = v(xdut.xrow.x9.qb)
-let c10 = v(xdut.xrow.x10.q)
-let cb10 = v(xdut.xrow.x10.qb)
-let c11 = v(xdut.xrow.x11.q)
-let cb11 = v(xdut.xrow.x11.qb)
-let c12 = v(xdut.xrow.x12.q)
-let cb12 = v(xdut.xrow.x12.qb)
-let c13 = v(xdut.xrow.x13.q)
-let cb13 = v(xdut.xrow.x13.qb)
-let c14 = v(xdut.xrow.x14.q)
-let cb14 = v(xdut.xrow.x14.qb)
-let c15 = v(xdut.xrow.x15.q)
-let cb15 = v(xdut.xrow.x15.qb)
-set wr_singlescale
-set wr_vecnames
-wrdata waves.txt vdd idd clk we re boost_en sic_en d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 wwl float c0 cb0 c1 cb1 c2 cb2 c3 cb3 c4 cb4 c5 cb5 c6 cb6 c7 cb7 c8 cb8 c9 cb9 c10 cb10 c11 cb11 c12 cb12 c13 cb13 c14 cb14 c15 cb15
-.endc
 .end

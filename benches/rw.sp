@@ -16,6 +16,7 @@ Vbench vddb 0 {vdd}
 Vclk clk_in 0 pulse(0 {vdd} {t0} {tr} {tr} {period/2-tr} {period} 6)
 Vwe we_in 0 pulse({vdd} 0 {t0+th} {tr} {tr} {period-tr} {2*period})
 Vre re_in 0 pulse(0 {vdd} {t0+th} {tr} {tr} {period-tr} {2*period})
+Vsel sel_in 0 {vdd}
 
 * data by cycle, even bits 0 1 1 0 0 1, odd bits 1 0 1 0 0 1 (reads carry the complement)
 Vdeven deven_in 0 pwl(0 0 {t0+th} 0 {t0+th+tr} {vdd} {t0+2*period+th} {vdd} {t0+2*period+th+tr} 0
@@ -33,9 +34,12 @@ Vdodd dodd_in 0 pwl(0 {vdd} {t0+th} {vdd} {t0+th+tr} 0 {t0+period+th} 0 {t0+peri
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 + v(xdut.xslice.wwl) v(xdut.xslice.float) v(xdut.xslice.hdr_off) v(xdut.xslice.wbl0) v(xdut.xslice.wblx0)
-.tran 5p {t0+6*period+1.2n}
+* 50 ps steps with a tight truncation limit, because the setup already costs more than the run
+.option trtol=1
+.tran 50p {t0+6*period+1.2n}
 
 .control
+set num_threads=1
 run
 let idd = -i(Vdd)
 let wwl = v(xdut.xslice.wwl)

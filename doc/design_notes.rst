@@ -75,3 +75,39 @@ Model bins of wide fingers
 
 NMOS fingers of 3.0 and 3.5 um width stopped ngspice at ff with no valid model bin, so N1 uses
 fingers of 2.5 um.
+
+Bench time-outs in CI
+---------------------
+
+The first CI run of the slice failed although the same run had passed in the session. The decks
+did not set ``num_threads``, so every ngspice run opened as many threads as the machine has
+cores while eight runs shared them, and CI runs the stock ngspice build, which is about three
+times slower than the session build. ``rw`` took more than its 5-minute time-out and the rows
+had no values. Each deck now sets ``num_threads=1``, and the step limit of each bench follows
+what it measures. ``rw``, ``mc`` and ``codes`` take 50 ps steps with ``trtol=1``, ``droop``
+20 ps and ``boost`` 10 ps. At tt and 1.50 V (``rw``) the 50 ps step gave 21.9% of overshoot
+against 22.4% at 5 ps, because the peak is a 50 ps kick when N1 turns on, so ``boost``, which
+holds the overshoot and peak rows, keeps 10 ps (22.3%). The bench minutes are measured with the
+stock build.
+
+Read data lost at the falling edge
+----------------------------------
+
+Q came straight from the sense inverter, so the falling CLK edge that samples a read also
+started the precharge that destroys it, and a discharged RBL recovered a few tenths of a
+nanosecond later. A controller flop clocked through its clock tree could take the precharged
+value. ``read_column`` now holds Q in a latch that is open while RWL_EN is high and closes as
+RWL_EN falls, one gate ahead of the precharge, so Q keeps the read data until the next read.
+The first latch had an always-on weak feedback inverter (0.42/1 um). At tt and 1.20 and 1.50 V
+(``rw``) the sense inverter could only pull the latch node to 0.65 V through the pass gate, so
+every 1 read back as 0 (24 errors). The feedback is now clocked off while the latch is open,
+and the same runs gave 0 errors, with no bit lost before the next read.
+
+HOLD without the other rows
+---------------------------
+
+HOLD closes the SEL latch of every row driver, but ``row_load`` first carried only WWL_EN, FLOAT,
+HDR_OFF and RWL_EN, so the benches drove HOLD into 16 column latches and one row latch, and the
+hold time that they showed was short of the real array. ``row_load`` now has the HOLD and holdb
+gates of 15 SEL latches, and the HOLD wire estimate covers 16 rows as well as 16 columns
+(21 fF).

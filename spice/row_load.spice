@@ -1,5 +1,16 @@
 * Unselected row driver inputs
-.subckt row_load WWL_EN FLOAT HDR_OFF RWL_EN VDD VSS
+.subckt row_load HOLD WWL_EN FLOAT HDR_OFF RWL_EN VDD VSS
+
+* HOLD inputs of the SEL latches
+* Each device copies a HOLD or holdb gate of wwl_driver with SEL latched low, so it must follow any change there.
+XHP holdb HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=15
+XHN holdb HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15
+XLP2 VDD HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=15
+XKN2 VDD HOLD keep_n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15
+XKN1 keep_n VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15
+XLN2 VDD holdb latch_n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15
+XLN1 latch_n VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15
+XKP2 VDD holdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15
 
 * WWL_EN gates
 * Each group copies the first gate of wwl_driver with SEL latched low, so it must follow any change there.

@@ -2,11 +2,11 @@
 
 .subckt ustboost_write CLK WE RE SEL BOOST_EN SIC_EN T1_0 T1_1 T2_0 T2_1 T2_2
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
-+ PCH_N RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15 VDD VSS
++ PCH_N RWL_EN RWL_ENB RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15 VDD VSS
 
 * control and delays
 Xcontrol CLK WE RE BOOST_EN SIC_EN T1_DONE T2_DONE T2_END HOLD RUN WWL_EN FLOAT HDR_OFF
-+ BL_EN PRE RWL_EN PCH_N BOOST SIC VDD VSS write_control
++ BL_EN PRE RWL_EN RWL_ENB PCH_N BOOST SIC VDD VSS write_control
 Xreplica RUN T1_0 T1_1 T1_DONE VDD VSS replica_delay
 Xdelay BL_EN T2_0 T2_1 T2_2 T2_DONE T2_END VDD VSS delay_line
 
@@ -16,7 +16,7 @@ Xrow HOLD SEL WWL_EN FLOAT HDR_OFF RWL_EN
 + WBLX0 WBLX1 WBLX2 WBLX3 WBLX4 WBLX5 WBLX6 WBLX7 WBLX8 WBLX9 WBLX10 WBLX11 WBLX12 WBLX13 WBLX14 WBLX15
 + RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15
 + WWL RWL VVDD VDD VSS boost_row
-Xrowload WWL_EN FLOAT HDR_OFF RWL_EN VDD VSS row_load
+Xrowload HOLD WWL_EN FLOAT HDR_OFF RWL_EN VDD VSS row_load
 
 * bitline drivers
 Xwrite0 HOLD D0 BL_EN PRE BOOST WBL0 WBLX0 VDD VSS wbl_driver
@@ -61,8 +61,9 @@ Cvvdd VVDD VSS 6f $ remove once boost_row is extracted
 Cwwl_en WWL_EN VSS 8f $ 16 rows
 Cfloat FLOAT VSS 8f $ 16 rows
 Chdr_off HDR_OFF VSS 8f $ 16 rows
-Crwl_en RWL_EN VSS 8f $ 16 rows
-Chold HOLD VSS 13f $ 16 columns
+Crwl_en RWL_EN VSS 21f $ 16 rows and 16 columns
+Crwl_enb RWL_ENB VSS 13f $ 16 columns
+Chold HOLD VSS 21f $ 16 columns and 16 rows
 Cbl_en BL_EN VSS 13f $ 16 columns
 Cpre PRE VSS 13f $ 16 columns
 Cboost BOOST VSS 13f $ 16 columns
@@ -121,23 +122,23 @@ Crbl15 RBL15 VSS 5f
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VSS
 Xslice CLK WE RE SEL BOOST_EN SIC_EN T1_0 T1_1 T2_0 T2_1 T2_2
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
-+ PCH_N RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15 VDD VSS ustboost_write
++ PCH_N RWL_EN RWL_ENB RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15 VDD VSS ustboost_write
 
 * read columns
-Xread0 RBL0 PCH_N Q0 VDD VSS read_column
-Xread1 RBL1 PCH_N Q1 VDD VSS read_column
-Xread2 RBL2 PCH_N Q2 VDD VSS read_column
-Xread3 RBL3 PCH_N Q3 VDD VSS read_column
-Xread4 RBL4 PCH_N Q4 VDD VSS read_column
-Xread5 RBL5 PCH_N Q5 VDD VSS read_column
-Xread6 RBL6 PCH_N Q6 VDD VSS read_column
-Xread7 RBL7 PCH_N Q7 VDD VSS read_column
-Xread8 RBL8 PCH_N Q8 VDD VSS read_column
-Xread9 RBL9 PCH_N Q9 VDD VSS read_column
-Xread10 RBL10 PCH_N Q10 VDD VSS read_column
-Xread11 RBL11 PCH_N Q11 VDD VSS read_column
-Xread12 RBL12 PCH_N Q12 VDD VSS read_column
-Xread13 RBL13 PCH_N Q13 VDD VSS read_column
-Xread14 RBL14 PCH_N Q14 VDD VSS read_column
-Xread15 RBL15 PCH_N Q15 VDD VSS read_column
+Xread0 RBL0 PCH_N RWL_EN RWL_ENB Q0 VDD VSS read_column
+Xread1 RBL1 PCH_N RWL_EN RWL_ENB Q1 VDD VSS read_column
+Xread2 RBL2 PCH_N RWL_EN RWL_ENB Q2 VDD VSS read_column
+Xread3 RBL3 PCH_N RWL_EN RWL_ENB Q3 VDD VSS read_column
+Xread4 RBL4 PCH_N RWL_EN RWL_ENB Q4 VDD VSS read_column
+Xread5 RBL5 PCH_N RWL_EN RWL_ENB Q5 VDD VSS read_column
+Xread6 RBL6 PCH_N RWL_EN RWL_ENB Q6 VDD VSS read_column
+Xread7 RBL7 PCH_N RWL_EN RWL_ENB Q7 VDD VSS read_column
+Xread8 RBL8 PCH_N RWL_EN RWL_ENB Q8 VDD VSS read_column
+Xread9 RBL9 PCH_N RWL_EN RWL_ENB Q9 VDD VSS read_column
+Xread10 RBL10 PCH_N RWL_EN RWL_ENB Q10 VDD VSS read_column
+Xread11 RBL11 PCH_N RWL_EN RWL_ENB Q11 VDD VSS read_column
+Xread12 RBL12 PCH_N RWL_EN RWL_ENB Q12 VDD VSS read_column
+Xread13 RBL13 PCH_N RWL_EN RWL_ENB Q13 VDD VSS read_column
+Xread14 RBL14 PCH_N RWL_EN RWL_ENB Q14 VDD VSS read_column
+Xread15 RBL15 PCH_N RWL_EN RWL_ENB Q15 VDD VSS read_column
 .ends ustboost

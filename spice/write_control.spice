@@ -1,6 +1,6 @@
 * Write sequence control
 .subckt write_control CLK WE RE BOOST_EN SIC_EN T1_DONE T2_DONE T2_END HOLD RUN
-+ WWL_EN FLOAT HDR_OFF BL_EN PRE RWL_EN PCH_N BOOST SIC VDD VSS
++ WWL_EN FLOAT HDR_OFF BL_EN PRE RWL_EN RWL_ENB PCH_N BOOST SIC VDD VSS
 
 * Clock buffer
 * CLK sees one small inverter because the pin is driven from a weak buffer and a slow edge costs more than the extra stage.
@@ -210,5 +210,9 @@ Xrwln_p2 rwl_b re_q VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 Xrwln_p3 rwl_b clk_i VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xrwl_n1 RWL_EN rwl_b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xrwl_p1 RWL_EN rwl_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Output latch enable, low side
+Xrwlb_n1 RWL_ENB RWL_EN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xrwlb_p1 RWL_ENB RWL_EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends write_control

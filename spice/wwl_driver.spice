@@ -18,7 +18,7 @@ XKN2 selb HOLD keep_n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 XKN1 keep_n sel_q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * row enable gate
-* Only the two row gates, the header gate and the RWL gate switch in an unselected row. Keep their input devices equal to row_load.
+* Only the HOLD inputs, the two row gates, the header gate and the RWL gate switch in an unselected row. Keep their input devices equal to row_load.
 XEP1 en_b WWL_EN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XEP2 en_b sel_q VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XEN2 en_b WWL_EN en_n VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58

@@ -17,12 +17,13 @@ def pulse(time, start, stop, rise=100e-12):
     return edge(time, start, rise) - edge(time, stop, rise)
 
 
-def slice_table(cycles, overshoots, boost=True, stored=0x5555, read_flip=0, energy_scale=1.0):
+def slice_table(cycles, overshoots, boost=True, stored=0x5555, read_flip=0, energy_scale=1.0, q_drop=0):
     """A table of a run of write ('w', data) and read ('r',) cycles, each in one 10 ns period.
 
     Each write lifts WWL by the next overshoot (in % of VDD) for 2 ns, flips its cell nodes 3 ns after
     the edge and draws 1 mA for 1 ns from the supply. A read puts the stored word on Q, with the bits in
-    read_flip inverted.
+    read_flip inverted, and holds it until the next read, except the bits in q_drop, which fall
+    0.3 ns after the falling CLK edge.
     """
     count = len(cycles)
     time = np.arange(0.0, count * PERIOD + 1.5e-9, STEP)
@@ -79,7 +80,9 @@ def slice_table(cycles, overshoots, boost=True, stored=0x5555, read_flip=0, ener
             table["re"][window] = VDD
             word = state ^ read_flip
             for bit in range(BITS):
-                outputs[bit] += VDD * (word >> bit & 1) * pulse(time, start + 1e-9, start + PERIOD / 2 + 0.3e-9)
+                outputs[bit][time >= start + 1e-9] = VDD * (word >> bit & 1)
+                if q_drop >> bit & 1:
+                    outputs[bit][time >= start + PERIOD / 2 + 0.3e-9] = 0.0
     for bit in range(BITS):
         table[f"d{bit}"] = data[bit]
         table[f"c{bit}"] = nodes[bit]
@@ -87,5 +90,6 @@ def slice_table(cycles, overshoots, boost=True, stored=0x5555, read_flip=0, ener
         table[f"q{bit}"] = outputs[bit]
         table[f"wbl{bit}"] = lines[bit]
         table[f"wblx{bit}"] = lines[BITS + bit]
+    table["sel"] = table["we"].copy()
     table["wbl_data"] = lines[0] if cycles[0][0] == "w" and cycles[0][1] & 1 else lines[BITS]
     return table

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from synthetic import VDD, slice_table
-from ustboost.figures import boost_figures, droop_figures, mc_figures, rw_figures
+from ustboost.figures import boost_figures, droop_figures, latch_figures, mc_figures, rw_figures
 from ustboost.waves import WaveError
 
 RW = [("w", 0xAAAA), ("r",), ("w", 0xFFFF), ("r",), ("w", 0x0000), ("r",)]
@@ -20,6 +20,7 @@ def test_rw_counts_no_error_and_one_pulse_per_write():
     assert figures["overshoot_pct"] == pytest.approx(10, abs=0.05)
     assert figures["wwl_peak_v"] == pytest.approx(VDD * 1.14, abs=1e-3)
     assert figures["write1_wwl_at_wbl_fall_pct"] < 10
+    assert figures["read3_lost_bits"] == 0
 
 
 def test_rw_counts_a_runt_header_pulse_after_the_write():
@@ -34,6 +35,14 @@ def test_rw_counts_a_runt_header_pulse_after_the_write():
 
 def test_rw_counts_every_wrong_bit():
     assert rw_figures(slice_table(RW, [10, 10, 10], read_flip=0x0101))["errors"] == 6
+
+
+def test_rw_counts_a_one_lost_after_the_falling_edge():
+    figures = rw_figures(slice_table(RW, [10, 10, 10], q_drop=0x0003))
+    assert figures["read1_lost_bits"] == 1
+    assert figures["read2_lost_bits"] == 2
+    assert figures["read3_lost_bits"] == 0
+    assert figures["errors"] == 3
 
 
 def test_rw_energy_scales_with_the_current():
@@ -111,3 +120,48 @@ def test_an_input_between_the_rails_fails():
     table["we"] = np.full(table["time"].size, 0.5 * VDD)
     with pytest.raises(WaveError):
         rw_figures(table)
+
+
+def latch_table():
+    """One write of 0xAAAA whose data inputs turn over to 0x5555 0.5 ns after the edge."""
+    table = slice_table([("w", 0xAAAA)], [10])
+    after = table["time"] >= 1.5e-9
+    for bit in range(0, 16, 2):
+        table[f"d{bit}"] = np.where(after, VDD, 0.0)
+    return table
+
+
+def test_latch_skews_of_inputs_that_turn_over_after_the_edge():
+    figures = latch_figures(latch_table())
+    assert figures["failed_bits"] == 0
+    assert figures["wwl_pulses"] == 1
+    assert figures["rise_skew_ns"] == pytest.approx(0.45, abs=0.02)
+    assert figures["fall_skew_ns"] == pytest.approx(0.45, abs=0.02)
+    assert figures["sel_skew_ns"] == pytest.approx(0.45, abs=0.02)
+
+
+@pytest.mark.parametrize("moved, skew", [(0.2e-9, 0.15), (0.8e-9, 0.45), (-0.3e-9, -0.35)])
+def test_latch_skew_is_the_input_closest_to_the_edge(moved, skew):
+    table = latch_table()
+    time = table["time"]
+    table["d4"] = np.where(time < 1e-9 + moved, 0.0, VDD)
+    figures = latch_figures(table)
+    assert figures["rise_skew_ns"] == pytest.approx(skew, abs=0.02)
+    assert figures["fall_skew_ns"] == pytest.approx(0.45, abs=0.02)
+
+
+def test_latch_counts_a_bit_taken_from_the_next_cycle_by_its_direction():
+    table = latch_table()
+    table["c4"] = VDD - table["c4"]
+    table["cb4"] = VDD - table["cb4"]
+    figures = latch_figures(table)
+    assert figures["failed_bits"] == 1
+    assert figures["rise_failed_bits"] == 1
+    assert figures["fall_failed_bits"] == 0
+
+
+def test_latch_fails_on_an_input_that_never_changes():
+    table = latch_table()
+    table["sel"] = np.full(table["time"].size, VDD)
+    with pytest.raises(WaveError):
+        latch_figures(table)

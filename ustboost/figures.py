@@ -91,7 +91,8 @@ def rw_figures(table):
     energies, peaks, overshoots = [], [], []
     write_number = read_number = 0
 
-    for cycle in cycles(table, vdd):
+    found = cycles(table, vdd)
+    for index, cycle in enumerate(found):
         if cycle["write"] and cycle["read"]:
             raise WaveError(f"WE and RE are both high at {cycle['edge']:.4g} s")
         if cycle["write"]:
@@ -115,14 +116,23 @@ def rw_figures(table):
             if written is None:
                 raise WaveError("a read comes before any write, so its data is unknown")
             sample = first_crossing(time, signal(table, "clk"), 0.5 * vdd, -1, cycle["edge"], cycle["end"])
-            wrong = 0
+            later_reads = [other["edge"] for other in found[index + 1:] if other["read"]]
+            until = later_reads[0] if later_reads else time[-1]
+            held = (time > sample) & (time < until)
+            wrong = lost = 0
             for bit in range(BITS):
-                level = value_at(time, signal(table, f"q{bit}"), sample)
-                expected = written >> bit & 1
-                if 0.1 * vdd < level < 0.9 * vdd or (level > 0.5 * vdd) != bool(expected):
+                output = signal(table, f"q{bit}")
+                level = value_at(time, output, sample)
+                expected = bool(written >> bit & 1)
+                if 0.1 * vdd < level < 0.9 * vdd or (level > 0.5 * vdd) != expected:
                     wrong += 1
+                elif np.any((output[held] > 0.5 * vdd) != expected):
+                    lost += 1
+
+            # Q must hold the read data from the falling edge until the next read
             figures[f"read{read_number}_errors"] = wrong
-            errors += wrong
+            figures[f"read{read_number}_lost_bits"] = lost
+            errors += wrong + lost
 
     if write_number == 0 or read_number == 0:
         raise WaveError("the bench needs at least one write and one read")
@@ -224,27 +234,80 @@ def droop_figures(table):
     }
 
 
+def unwritten_bits(table, cycle, vdd):
+    """Bits whose cell nodes do not hold the written data at the end of the cycle."""
+    failed = []
+    for bit in range(BITS):
+        one = bool(cycle["data"] >> bit & 1)
+        node = value_at(table["time"], signal(table, f"c{bit}"), cycle["end"])
+        other = value_at(table["time"], signal(table, f"cb{bit}"), cycle["end"])
+        written = node > 0.9 * vdd and other < 0.1 * vdd if one else node < 0.1 * vdd and other > 0.9 * vdd
+        if not written:
+            failed.append(bit)
+    return failed
+
+
+def only_write(table, vdd, bench):
+    """The single write cycle of a one-write bench."""
+    writes = [cycle for cycle in cycles(table, vdd) if cycle["write"]]
+    if len(writes) != 1:
+        raise WaveError(f"the {bench} bench needs one write, found {len(writes)}")
+    return writes[0]
+
+
 def mc_figures(table):
     """Failed bits and the worst split at restore of one boosted write."""
     vdd = supply(table)
     time = table["time"]
-    writes = [cycle for cycle in cycles(table, vdd) if cycle["write"]]
-    if len(writes) != 1:
-        raise WaveError(f"the mismatch bench needs one write, found {len(writes)}")
-    cycle = writes[0]
+    cycle = only_write(table, vdd, "mismatch")
     restore = first_crossing(time, signal(table, "wwl"), 0.5 * vdd, -1, cycle["edge"], cycle["end"])
-    failed = 0
     splits = []
     for bit in range(BITS):
         one = bool(cycle["data"] >> bit & 1)
-        node = value_at(time, signal(table, f"c{bit}"), cycle["end"])
-        other = value_at(time, signal(table, f"cb{bit}"), cycle["end"])
-        written = node > 0.9 * vdd and other < 0.1 * vdd if one else node < 0.1 * vdd and other > 0.9 * vdd
-        failed += 0 if written else 1
         rising, falling = (f"c{bit}", f"cb{bit}") if one else (f"cb{bit}", f"c{bit}")
         split = value_at(time, signal(table, rising), restore) - value_at(time, signal(table, falling), restore)
         splits.append(100.0 * split / vdd)
-    return {"failed_bits": failed, "worst_flip_pct": min(splits)}
+    return {"failed_bits": len(unwritten_bits(table, cycle, vdd)), "worst_flip_pct": min(splits)}
 
 
-BENCHES = {"rw": rw_figures, "boost": boost_figures, "droop": droop_figures, "mc": mc_figures}
+def single_change(table, name, vdd):
+    """Time and direction (+1 or -1) of the one crossing of mid-rail by an input."""
+    time, value = table["time"], signal(table, name)
+    changes = [(when, 1) for when in crossings(time, value, 0.5 * vdd, 1)]
+    changes += [(when, -1) for when in crossings(time, value, 0.5 * vdd, -1)]
+    if len(changes) != 1:
+        raise WaveError(f"{name} must change exactly once, it changes {len(changes)} times")
+    return changes[0]
+
+
+def latch_figures(table):
+    """Bits lost in one write whose inputs turn over close to the clock edge, by data direction.
+
+    Each skew is the time from the CLK pin to an input pin at mid-rail, negative before the edge.
+    """
+    vdd = supply(table)
+    time = table["time"]
+    cycle = only_write(table, vdd, "latch")
+    failed = unwritten_bits(table, cycle, vdd)
+    figures = {"failed_bits": len(failed)}
+    skews = {1: [], -1: []}
+    lost = {1: 0, -1: 0}
+    for bit in range(BITS):
+        when, direction = single_change(table, f"d{bit}", vdd)
+        skews[direction].append(when - cycle["edge"])
+        lost[direction] += bit in failed
+    for direction, label in ((1, "rise"), (-1, "fall")):
+        if not skews[direction]:
+            raise WaveError(f"no data input has a {label} edge")
+
+        # the input closest to the edge sets the margin on either side
+        figures[f"{label}_skew_ns"] = min(skews[direction], key=abs) * 1e9
+        figures[f"{label}_failed_bits"] = lost[direction]
+    for name in ("we", "sel"):
+        figures[f"{name}_skew_ns"] = (single_change(table, name, vdd)[0] - cycle["edge"]) * 1e9
+    figures["wwl_pulses"] = count_pulses(time, signal(table, "wwl"), 0.5 * vdd, cycle["edge"], cycle["end"])
+    return figures
+
+
+BENCHES = {"rw": rw_figures, "boost": boost_figures, "droop": droop_figures, "mc": mc_figures,
+           "latch": latch_figures}
