@@ -23,17 +23,14 @@ Vdeven deven_in 0 pwl(0 0 {t0+th} 0 {t0+th+tr} {vdd} {t0+period+th} {vdd} {t0+pe
 Vdodd dodd_in 0 pwl(0 {vdd} {t0+period+th} {vdd} {t0+period+th+tr} 0)
 
 .include benches/inputs.inc
-.include benches/slice.inc
-
-* start at 0x5555
-.include benches/start_5555.inc
+.include benches/write_path.inc
 
 .save v(vdd) i(Vdd) v(clk) v(we) v(re) v(boost_en) v(sic_en)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
-+ v(xdut.xslice.wwl) v(xdut.xslice.float) v(xdut.xslice.t2_done) v(xdut.xslice.vvdd)
-+ v(xdut.xslice.xrow.xdrv.p1_gate) v(xdut.xslice.xrow.xdrv.n1_gate)
-+ v(xdut.xslice.xrow.x0.q) v(xdut.xslice.xrow.x0.qb) v(xdut.xslice.xrow.x1.q) v(xdut.xslice.xrow.x1.qb) v(xdut.xslice.xrow.x2.q) v(xdut.xslice.xrow.x2.qb) v(xdut.xslice.xrow.x3.q) v(xdut.xslice.xrow.x3.qb) v(xdut.xslice.xrow.x4.q) v(xdut.xslice.xrow.x4.qb) v(xdut.xslice.xrow.x5.q) v(xdut.xslice.xrow.x5.qb) v(xdut.xslice.xrow.x6.q) v(xdut.xslice.xrow.x6.qb) v(xdut.xslice.xrow.x7.q) v(xdut.xslice.xrow.x7.qb) v(xdut.xslice.xrow.x8.q) v(xdut.xslice.xrow.x8.qb) v(xdut.xslice.xrow.x9.q) v(xdut.xslice.xrow.x9.qb) v(xdut.xslice.xrow.x10.q) v(xdut.xslice.xrow.x10.qb) v(xdut.xslice.xrow.x11.q) v(xdut.xslice.xrow.x11.qb) v(xdut.xslice.xrow.x12.q) v(xdut.xslice.xrow.x12.qb) v(xdut.xslice.xrow.x13.q) v(xdut.xslice.xrow.x13.qb) v(xdut.xslice.xrow.x14.q) v(xdut.xslice.xrow.x14.qb) v(xdut.xslice.xrow.x15.q) v(xdut.xslice.xrow.x15.qb)
-+ v(xdut.xslice.wbl0) v(xdut.xslice.wblx0) v(xdut.xslice.wbl1) v(xdut.xslice.wblx1) v(xdut.xslice.wbl2) v(xdut.xslice.wblx2) v(xdut.xslice.wbl3) v(xdut.xslice.wblx3) v(xdut.xslice.wbl4) v(xdut.xslice.wblx4) v(xdut.xslice.wbl5) v(xdut.xslice.wblx5) v(xdut.xslice.wbl6) v(xdut.xslice.wblx6) v(xdut.xslice.wbl7) v(xdut.xslice.wblx7) v(xdut.xslice.wbl8) v(xdut.xslice.wblx8) v(xdut.xslice.wbl9) v(xdut.xslice.wblx9) v(xdut.xslice.wbl10) v(xdut.xslice.wblx10) v(xdut.xslice.wbl11) v(xdut.xslice.wblx11) v(xdut.xslice.wbl12) v(xdut.xslice.wblx12) v(xdut.xslice.wbl13) v(xdut.xslice.wblx13) v(xdut.xslice.wbl14) v(xdut.xslice.wblx14) v(xdut.xslice.wbl15) v(xdut.xslice.wblx15)
++ v(xdut.wwl) v(xdut.float) v(xdut.t2_done) v(xdut.vvdd)
++ v(xdut.xrow.xdrv.p1_gate) v(xdut.xrow.xdrv.n1_gate)
++ v(xdut.xrow.x0.q) v(xdut.xrow.x0.qb) v(xdut.xrow.x1.q) v(xdut.xrow.x1.qb) v(xdut.xrow.x2.q) v(xdut.xrow.x2.qb) v(xdut.xrow.x3.q) v(xdut.xrow.x3.qb) v(xdut.xrow.x4.q) v(xdut.xrow.x4.qb) v(xdut.xrow.x5.q) v(xdut.xrow.x5.qb) v(xdut.xrow.x6.q) v(xdut.xrow.x6.qb) v(xdut.xrow.x7.q) v(xdut.xrow.x7.qb) v(xdut.xrow.x8.q) v(xdut.xrow.x8.qb) v(xdut.xrow.x9.q) v(xdut.xrow.x9.qb) v(xdut.xrow.x10.q) v(xdut.xrow.x10.qb) v(xdut.xrow.x11.q) v(xdut.xrow.x11.qb) v(xdut.xrow.x12.q) v(xdut.xrow.x12.qb) v(xdut.xrow.x13.q) v(xdut.xrow.x13.qb) v(xdut.xrow.x14.q) v(xdut.xrow.x14.qb) v(xdut.xrow.x15.q) v(xdut.xrow.x15.qb)
++ v(xdut.wbl0) v(xdut.wblx0) v(xdut.wbl1) v(xdut.wblx1) v(xdut.wbl2) v(xdut.wblx2) v(xdut.wbl3) v(xdut.wblx3) v(xdut.wbl4) v(xdut.wblx4) v(xdut.wbl5) v(xdut.wblx5) v(xdut.wbl6) v(xdut.wblx6) v(xdut.wbl7) v(xdut.wblx7) v(xdut.wbl8) v(xdut.wblx8) v(xdut.wbl9) v(xdut.wblx9) v(xdut.wbl10) v(xdut.wblx10) v(xdut.wbl11) v(xdut.wblx11) v(xdut.wbl12) v(xdut.wblx12) v(xdut.wbl13) v(xdut.wblx13) v(xdut.wbl14) v(xdut.wblx14) v(xdut.wbl15) v(xdut.wblx15)
 * 10 ps steps, because the WWL peak is a 50 ps kick when N1 turns on
 .tran 10p {t0+4*period+1.2n}
 
@@ -41,76 +38,76 @@ Vdodd dodd_in 0 pwl(0 {vdd} {t0+period+th} {vdd} {t0+period+th+tr} 0)
 set num_threads=1
 run
 let idd = -i(Vdd)
-let wwl = v(xdut.xslice.wwl)
-let float = v(xdut.xslice.float)
-let t2_done = v(xdut.xslice.t2_done)
-let vvdd = v(xdut.xslice.vvdd)
-let pg = v(xdut.xslice.xrow.xdrv.p1_gate)
-let ng = v(xdut.xslice.xrow.xdrv.n1_gate)
-let c0 = v(xdut.xslice.xrow.x0.q)
-let cb0 = v(xdut.xslice.xrow.x0.qb)
-let wbl0 = v(xdut.xslice.wbl0)
-let wblx0 = v(xdut.xslice.wblx0)
-let c1 = v(xdut.xslice.xrow.x1.q)
-let cb1 = v(xdut.xslice.xrow.x1.qb)
-let wbl1 = v(xdut.xslice.wbl1)
-let wblx1 = v(xdut.xslice.wblx1)
-let c2 = v(xdut.xslice.xrow.x2.q)
-let cb2 = v(xdut.xslice.xrow.x2.qb)
-let wbl2 = v(xdut.xslice.wbl2)
-let wblx2 = v(xdut.xslice.wblx2)
-let c3 = v(xdut.xslice.xrow.x3.q)
-let cb3 = v(xdut.xslice.xrow.x3.qb)
-let wbl3 = v(xdut.xslice.wbl3)
-let wblx3 = v(xdut.xslice.wblx3)
-let c4 = v(xdut.xslice.xrow.x4.q)
-let cb4 = v(xdut.xslice.xrow.x4.qb)
-let wbl4 = v(xdut.xslice.wbl4)
-let wblx4 = v(xdut.xslice.wblx4)
-let c5 = v(xdut.xslice.xrow.x5.q)
-let cb5 = v(xdut.xslice.xrow.x5.qb)
-let wbl5 = v(xdut.xslice.wbl5)
-let wblx5 = v(xdut.xslice.wblx5)
-let c6 = v(xdut.xslice.xrow.x6.q)
-let cb6 = v(xdut.xslice.xrow.x6.qb)
-let wbl6 = v(xdut.xslice.wbl6)
-let wblx6 = v(xdut.xslice.wblx6)
-let c7 = v(xdut.xslice.xrow.x7.q)
-let cb7 = v(xdut.xslice.xrow.x7.qb)
-let wbl7 = v(xdut.xslice.wbl7)
-let wblx7 = v(xdut.xslice.wblx7)
-let c8 = v(xdut.xslice.xrow.x8.q)
-let cb8 = v(xdut.xslice.xrow.x8.qb)
-let wbl8 = v(xdut.xslice.wbl8)
-let wblx8 = v(xdut.xslice.wblx8)
-let c9 = v(xdut.xslice.xrow.x9.q)
-let cb9 = v(xdut.xslice.xrow.x9.qb)
-let wbl9 = v(xdut.xslice.wbl9)
-let wblx9 = v(xdut.xslice.wblx9)
-let c10 = v(xdut.xslice.xrow.x10.q)
-let cb10 = v(xdut.xslice.xrow.x10.qb)
-let wbl10 = v(xdut.xslice.wbl10)
-let wblx10 = v(xdut.xslice.wblx10)
-let c11 = v(xdut.xslice.xrow.x11.q)
-let cb11 = v(xdut.xslice.xrow.x11.qb)
-let wbl11 = v(xdut.xslice.wbl11)
-let wblx11 = v(xdut.xslice.wblx11)
-let c12 = v(xdut.xslice.xrow.x12.q)
-let cb12 = v(xdut.xslice.xrow.x12.qb)
-let wbl12 = v(xdut.xslice.wbl12)
-let wblx12 = v(xdut.xslice.wblx12)
-let c13 = v(xdut.xslice.xrow.x13.q)
-let cb13 = v(xdut.xslice.xrow.x13.qb)
-let wbl13 = v(xdut.xslice.wbl13)
-let wblx13 = v(xdut.xslice.wblx13)
-let c14 = v(xdut.xslice.xrow.x14.q)
-let cb14 = v(xdut.xslice.xrow.x14.qb)
-let wbl14 = v(xdut.xslice.wbl14)
-let wblx14 = v(xdut.xslice.wblx14)
-let c15 = v(xdut.xslice.xrow.x15.q)
-let cb15 = v(xdut.xslice.xrow.x15.qb)
-let wbl15 = v(xdut.xslice.wbl15)
-let wblx15 = v(xdut.xslice.wblx15)
+let wwl = v(xdut.wwl)
+let float = v(xdut.float)
+let t2_done = v(xdut.t2_done)
+let vvdd = v(xdut.vvdd)
+let pg = v(xdut.xrow.xdrv.p1_gate)
+let ng = v(xdut.xrow.xdrv.n1_gate)
+let c0 = v(xdut.xrow.x0.q)
+let cb0 = v(xdut.xrow.x0.qb)
+let wbl0 = v(xdut.wbl0)
+let wblx0 = v(xdut.wblx0)
+let c1 = v(xdut.xrow.x1.q)
+let cb1 = v(xdut.xrow.x1.qb)
+let wbl1 = v(xdut.wbl1)
+let wblx1 = v(xdut.wblx1)
+let c2 = v(xdut.xrow.x2.q)
+let cb2 = v(xdut.xrow.x2.qb)
+let wbl2 = v(xdut.wbl2)
+let wblx2 = v(xdut.wblx2)
+let c3 = v(xdut.xrow.x3.q)
+let cb3 = v(xdut.xrow.x3.qb)
+let wbl3 = v(xdut.wbl3)
+let wblx3 = v(xdut.wblx3)
+let c4 = v(xdut.xrow.x4.q)
+let cb4 = v(xdut.xrow.x4.qb)
+let wbl4 = v(xdut.wbl4)
+let wblx4 = v(xdut.wblx4)
+let c5 = v(xdut.xrow.x5.q)
+let cb5 = v(xdut.xrow.x5.qb)
+let wbl5 = v(xdut.wbl5)
+let wblx5 = v(xdut.wblx5)
+let c6 = v(xdut.xrow.x6.q)
+let cb6 = v(xdut.xrow.x6.qb)
+let wbl6 = v(xdut.wbl6)
+let wblx6 = v(xdut.wblx6)
+let c7 = v(xdut.xrow.x7.q)
+let cb7 = v(xdut.xrow.x7.qb)
+let wbl7 = v(xdut.wbl7)
+let wblx7 = v(xdut.wblx7)
+let c8 = v(xdut.xrow.x8.q)
+let cb8 = v(xdut.xrow.x8.qb)
+let wbl8 = v(xdut.wbl8)
+let wblx8 = v(xdut.wblx8)
+let c9 = v(xdut.xrow.x9.q)
+let cb9 = v(xdut.xrow.x9.qb)
+let wbl9 = v(xdut.wbl9)
+let wblx9 = v(xdut.wblx9)
+let c10 = v(xdut.xrow.x10.q)
+let cb10 = v(xdut.xrow.x10.qb)
+let wbl10 = v(xdut.wbl10)
+let wblx10 = v(xdut.wblx10)
+let c11 = v(xdut.xrow.x11.q)
+let cb11 = v(xdut.xrow.x11.qb)
+let wbl11 = v(xdut.wbl11)
+let wblx11 = v(xdut.wblx11)
+let c12 = v(xdut.xrow.x12.q)
+let cb12 = v(xdut.xrow.x12.qb)
+let wbl12 = v(xdut.wbl12)
+let wblx12 = v(xdut.wblx12)
+let c13 = v(xdut.xrow.x13.q)
+let cb13 = v(xdut.xrow.x13.qb)
+let wbl13 = v(xdut.wbl13)
+let wblx13 = v(xdut.wblx13)
+let c14 = v(xdut.xrow.x14.q)
+let cb14 = v(xdut.xrow.x14.qb)
+let wbl14 = v(xdut.wbl14)
+let wblx14 = v(xdut.wblx14)
+let c15 = v(xdut.xrow.x15.q)
+let cb15 = v(xdut.xrow.x15.qb)
+let wbl15 = v(xdut.wbl15)
+let wblx15 = v(xdut.wblx15)
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt vdd idd clk we re boost_en sic_en d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 wwl float t2_done vvdd pg ng c0 cb0 c1 cb1 c2 cb2 c3 cb3 c4 cb4 c5 cb5 c6 cb6 c7 cb7 c8 cb8 c9 cb9 c10 cb10 c11 cb11 c12 cb12 c13 cb13 c14 cb14 c15 cb15 wbl0 wblx0 wbl1 wblx1 wbl2 wblx2 wbl3 wblx3 wbl4 wblx4 wbl5 wblx5 wbl6 wblx6 wbl7 wblx7 wbl8 wblx8 wbl9 wblx9 wbl10 wblx10 wbl11 wblx11 wbl12 wblx12 wbl13 wblx13 wbl14 wblx14 wbl15 wblx15

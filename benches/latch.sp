@@ -31,6 +31,7 @@ Vdeven deven_in 0 pwl(0 {late} {tc} {late} {tc+tr} {early})
 Vdodd dodd_in 0 pwl(0 {early} {tc} {early} {tc+tr} {late})
 
 .include benches/inputs.inc
-.include benches/write_slice.inc
+.include benches/write_path.inc
+.include benches/one_write.inc
 
 .end

@@ -23,6 +23,7 @@ Vdeven deven_in 0 0
 Vdodd dodd_in 0 {vdd}
 
 .include benches/inputs.inc
-.include benches/write_slice.inc
+.include benches/write_path.inc
+.include benches/one_write.inc
 
 .end

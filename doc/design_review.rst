@@ -152,3 +152,40 @@ BL_EN re-assertion (3 to 7 gate stages of margin) and FLOAT in boost mode (85 ps
      - None yet. The writes pass, and the code range that the datasheet gives must leave the
        whole reset, not only the bitline fall, inside the cycle.
      - ``make codes`` (``codes`` at ss_cold), 0 errors.
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan and the specification, with nothing simulated, gave the two cases
+below. Each was then run on the slice schematic, and both held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - Q came straight from the sense inverter, and the falling CLK edge that samples a read also
+       starts the RBL precharge, so at a fast corner and 1.80 V a discharged bitline recovers and
+       Q flips a few tenths of a nanosecond after the edge. A controller flop that sees the edge
+       through its clock tree can take the precharged value.
+     - serious
+     - A latch in ``read_column`` holds Q from the fall of RWL_EN, one gate ahead of the
+       precharge, until the next read. The pin table promises Q until the next read's rising edge.
+     - Row ``read_hold`` (``rw`` prints ``readN_lost_bits``, the bits of Q that change between the
+       falling edge and the next read, at every corner and supply). The controller's capture of Q
+       is not yet run (the controller is not built).
+   * - 19
+     - HOLD closes the SEL latch of every row driver, but ``row_load`` carried no HOLD load, so the
+       benches drove about 17 latches instead of 32 and showed a hold time short of the array.
+     - serious
+     - ``row_load`` has the HOLD and holdb gates of 15 SEL latches, and the HOLD wire estimate
+       covers the rows as well as the columns. Setup and hold are measured with that load and
+       given in the pin table.
+     - Row ``input_hold`` (``latch`` with every input turning over 0.5 ns after the edge, every
+       corner at 1.20 V) and ``make latch`` (setup and hold at ss_cold, tt and ff_hot). The
+       controller's flow must take the hold time as its output hold requirement, not yet run.

@@ -42,6 +42,7 @@ def test_rw_counts_a_one_lost_after_the_falling_edge():
     assert figures["read1_lost_bits"] == 1
     assert figures["read2_lost_bits"] == 2
     assert figures["read3_lost_bits"] == 0
+    assert figures["lost_bits"] == 3
     assert figures["errors"] == 3
 
 

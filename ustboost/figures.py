@@ -86,7 +86,7 @@ def rw_figures(table):
     current = signal(table, "idd")
     voltage = signal(table, "vdd")
     figures = {}
-    errors = 0
+    errors = lost_total = 0
     written = None
     energies, peaks, overshoots = [], [], []
     write_number = read_number = 0
@@ -133,10 +133,12 @@ def rw_figures(table):
             figures[f"read{read_number}_errors"] = wrong
             figures[f"read{read_number}_lost_bits"] = lost
             errors += wrong + lost
+            lost_total += lost
 
     if write_number == 0 or read_number == 0:
         raise WaveError("the bench needs at least one write and one read")
     figures["errors"] = errors
+    figures["lost_bits"] = lost_total
     figures["write_energy_pj"] = max(energies)
     figures["wwl_peak_v"] = max(peaks)
     figures["overshoot_pct"] = min(overshoots)

@@ -27,7 +27,7 @@ and collapse-only mode above it.
  +-+----------------+-+
    | WWL_EN FLOAT   | BL_EN PRE PCH_N
    | HDR_OFF RWL_EN |                     row_load: 15 unselected row
- +-v-------------+  |        SEL          drivers on the four row controls
+ +-v-------------+  |        SEL          drivers on HOLD and the row controls
  | wwl_driver    |<-+--------- (latched)
  | + header      |  |
  +--+---+---+----+  |
@@ -36,7 +36,7 @@ and collapse-only mode above it.
  | bitcell x16 (selected row)  = boost_row with wwl_driver |
  +--------+------------------------------------------------+
      WBL, WBLX |                 RBL |
- wbl_driver x16 <- D[15:0] (latched)   read_column x16 -> Q[15:0]
+ wbl_driver x16 <- D[15:0] (latched)   read_column x16 -> Q[15:0] (latched)
  column_load x16: 15 unselected rows on WBL, WBLX and RBL
 ```
 
@@ -104,6 +104,7 @@ GNU make and Python 3. The make targets install the Python packages that the pro
 |---|---|
 | `make sim` | One boosted write of 0xAAAA over 0x5555 at the typical corner and 1.20 V. It prints the bench figures and writes `build/sim.png` with WWL, P1's gate, bit 0's bitlines and cell nodes, and VVDD. |
 | `make check` | The measurement tests, then `signoff run` on every configuration in `signoff/`, then the pending list. This is the test command that CI runs (`.ci/run`). |
+| `make latch` | Setup and hold, outside CI: 24 single writes at ss_cold, tt and ff_hot whose inputs turn over near the clock edge, printed as a table. |
 | `make codes` | The code range, outside CI: two back-to-back writes of opposite data and a read at ss_cold with T1 = 3 and T2 = 7, and `rw` in collapse-only mode at sf_hot with T1 = 0 and T2 = 0. |
 
 `signoff run` ends with a verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
@@ -118,20 +119,44 @@ every failure stands in `signoff/pending` with its reason, so the slice is not s
 | WE, RE | input | write or read cycle, latched at the rising edge |
 | SEL | input | decoded select of the row, latched at the rising edge |
 | D[15:0] | input | write data, latched at the rising edge |
-| Q[15:0] | output | read data, valid at the falling CLK edge of a read cycle |
+| Q[15:0] | output | read data, valid at the falling CLK edge of a read cycle and held until the next read |
 | BOOST_EN, SIC_EN | input | static mode pins, latched: boost is both high, collapse-only is SIC_EN alone, off is both low |
 | T1[1:0], T2[2:0] | input | static delay codes, default T1 = 1 and T2 = 3 |
 
 The slice latches its inputs while HOLD is high, from the rising edge until the cycle ends, so you
-can change them for the next cycle once the hold time has passed. The benches change every input
-1.0 ns after the clock edge.
+can change them for the next cycle once the hold time has passed. Q comes from a latch in each
+read column that opens when the read wordline rises and closes as it falls, one gate ahead of
+the bitline precharge, so a capture flop may sample Q at any time from the falling edge of the
+read cycle to the rising edge of the next read. The rows `patterns` and `read_hold` check in
+every `rw` run that no bit of Q changes in that time.
+
+### Setup and hold
+
+The times below are at the slice pins, from CLK at mid-rail to the input at mid-rail, with every
+input driven by `sky130_fd_sc_hd__buf_2` on the core supply. They come from `make latch`
+(schematic, with the HOLD load of all 16 rows in place) on the design of commit COMMIT. Each run
+is one write of 0xAAAA over 0x5555 whose WE, SEL and data inputs all turn over once near the
+edge. A bit is lost when its cell does not hold the value that its D pin had at the edge.
+
+| Corner | VDD | Setup | Hold | Binding input |
+|---|---|---|---|---|
+| ss_cold | 1.20 V | 0.16 ns (lost at 0.11 ns) | 0.34 ns (lost at 0.30 ns) | rising D for setup, falling D for hold |
+| tt | 1.50 V | under 0.06 ns (not swept closer) | 0.19 ns (lost at 0.17 ns) | falling D |
+| ff_hot | 1.80 V | under 0.09 ns (not swept closer) | 0.16 ns (lost at 0.14 ns) | falling D |
+
+The falling edge of the buffer is slow at ss_cold and 1.20 V, so a falling D reaches the pin
+about 0.5 ns after a rising one from the same source edge. Drive the inputs so that they settle
+0.3 ns before the rising edge and hold for 0.5 ns after it. The row `input_hold` checks the
+0.5 ns hold in CI at every corner at 1.20 V. The benches themselves change every input 1.0 ns
+after the clock edge.
 
 ## Repository
 
 | Path | Contents |
 |---|---|
 | `spice/` | one subcircuit a block, and the two parents `boost_row` and `ustboost` |
-| `benches/` | ngspice decks `rw`, `boost`, `droop`, `mc` and `codes`, and their post-processing entry |
+| `benches/` | ngspice decks `rw`, `boost`, `droop`, `mc`, `latch` and `codes`, their shared inputs and loads, and their post-processing entry |
+| `scripts/` | the plot of `make sim` and the setup and hold sweep of `make latch` |
 | `ustboost/` | waveform measurements and bench figures in Python |
 | `tests/` | tests of the measurements, on synthetic waveforms and the cases in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
