@@ -37,7 +37,7 @@ check: test signoff
 # code range checks, recorded outside CI: the longest codes at ss_cold, the shortest at sf_hot in collapse-only mode
 codes:
 	signoff sim signoff/ustboost.toml codes --corner ss_cold --at vdd=1.2
-	signoff sim signoff/ustboost.toml rw --corner sf_hot --at vdd=1.8 --at t1_code0=0 --at t2_code0=0 --at t2_code1=0
+	signoff sim signoff/ustboost.toml codes --corner sf_hot --at vdd=1.8 --at t1_code0=0 --at t1_code1=0 --at t2_code0=0 --at t2_code1=0 --at t2_code2=0
 
 # input setup and hold at three corners, recorded outside CI
 latch: deps

@@ -43,56 +43,68 @@ and collapse-only mode above it.
 ## Results
 
 The table is the `spec/table.md` of `.ci/run` (which runs `make check`, and so
-`signoff run signoff/ustboost.toml -j 8`) on a clean clone of commit 8bc3c6a, and every figure
-comes from the schematic (no block is drawn or extracted yet). Each row is judged at every
-locked corner (tt, ss_cold, ff_hot, fs_cold, sf_hot) unless the row names fewer, and the worst
-value is given with the corner and supply where it occurs.
+`signoff run signoff/ustboost.toml -j 8`) on a clean clone of commit 3e0013b with the stock
+ngspice build, and every figure comes from the schematic (no block is drawn or extracted yet).
+Each row is judged at every locked corner (tt, ss_cold, ff_hot, fs_cold, sf_hot) unless the row
+names fewer, and the worst value is given with the corner and supply where it occurs.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | function_tt: checkerboard, all-ones and all-zeros written and read back | 0 bits | 0 bits | tt, 1.50 V |
 | boost_tt: WWL overshoot, boost mode | at least 8% of VDD | 20.8% | tt, 1.20 V |
 | patterns: the three patterns at 1.20 V (boost), 1.51 and 1.80 V (collapse-only) | 0 bits | 0 bits | every corner and supply |
-| wwl_overshoot: WWL overshoot, boost mode, worst pattern | at least 8% of VDD | 17.5% | ss_cold, 1.20 V |
-| wwl_peak: peak WWL at 1.50 V (boost) and 1.80 V (collapse-only) | at most 1.90 V | 1.845 V | sf_hot, 1.50 V |
-| droop: overshoot lost over 10 ns | under 30% | 15.0% | ff_hot, 1.50 V |
+| wwl_overshoot: WWL overshoot, boost mode, worst pattern | at least 8% of VDD | 17.4% | ss_cold, 1.20 V |
+| wwl_peak: peak WWL at 1.50 V (boost) and 1.80 V (collapse-only) | at most 1.90 V | 1.844 V | sf_hot, 1.50 V |
+| droop: overshoot lost over 10 ns | under 30% | 14.9% | ff_hot, 1.50 V |
 | mismatch_write: bits not written in 40 samples | 0 bits | 0 bits | ss_cold, 1.20 V |
 | write_time: clock edge to both cell nodes at 90% with WWL low | at most 6 ns | 5.79 ns | ss_cold, 1.20 V |
-| write_energy: energy from VDD for one 16-bit write | at most 6 pJ | 4.58 pJ | tt, 1.50 V |
+| write_energy: energy from VDD for one 16-bit write | at most 6 pJ | 4.76 pJ | tt, 1.50 V |
+| read_hold (own row): bits of Q lost before the next read | 0 bits | 0 bits | every corner and supply |
+| input_hold (own row): bits lost with inputs turning over 0.5 ns after the edge | 0 bits | 0 bits | every corner, 1.20 V |
 | model_overshoot, logic rows | | not built | see `signoff/pending` |
 
 The same run also prints figures that no row holds. The ratio of the overshoot at ff_hot and
-1.50 V (22.7%) to that at ss_cold and 1.20 V (17.5%) is 1.30. The skew from P1's gate at 90% to
+1.50 V (22.6%) to that at ss_cold and 1.20 V (17.4%) is 1.30. The skew from P1's gate at 90% to
 the first data bitline at 10% is 0.07 to 0.12 ns at every boost point except ss_cold at 1.20 V,
 where it is 0.0006 ns. The worst split of a cell at restore over the 40 mismatch samples is
-37.2% of VDD. Every write gives exactly one WWL pulse and one HDR_OFF pulse and, in boost mode
-only, one FLOAT pulse, and the WWL is within 0.5% of VDD of ground when the data bitline falls.
-`make codes` on the same commit gave 0 errors in both of its runs. At ss_cold and 1.20 V with
-T1 = 3 and T2 = 7, two back-to-back writes of opposite data and a read passed, and the data
-bitline fell 8.6 ns after the clock edge, 1.4 ns before the next edge. In collapse-only mode at
-sf_hot and 1.80 V with T1 = 0 and T2 = 0 every write gave one HDR_OFF pulse.
+36.3% of VDD. Every write gives exactly one WWL pulse and one HDR_OFF pulse and, in boost mode
+only, one FLOAT pulse, and the WWL is within 0.4% of VDD of ground when the data bitline falls.
+`make codes` on the same design gave 0 errors in both of its runs. At ss_cold and 1.20 V with
+T1 = 3 and T2 = 7, two back-to-back writes of opposite data and a read passed with one WWL,
+FLOAT and HDR_OFF pulse a write. In collapse-only mode at sf_hot and 1.80 V with T1 = 0 and T2 = 0
+the same cycles gave one HDR_OFF pulse a write.
 
 ![Boosted write at tt and 1.20 V](doc/boost_write_tt_1v2.png)
 
-The plot is `make sim` (schematic, tt, 1.20 V) on the design of commit 8bc3c6a. The cell
-supply VVDD falls to about 0.93 V while both bitlines are low and to 0.68 V once the header is
-released. The kick of P1's gate lifts the WWL to 1.26 V before the bitlines rise, and the rising
-bitline then lifts the floating WWL to 1.45 V.
+The plot is `make sim` (schematic, tt, 1.20 V) on the design of commit 3e0013b. The cell
+supply VVDD falls to about 0.93 V while both bitlines are low and to about 0.65 V once the header
+is released. The kick of P1's gate lifts the WWL to about 1.27 V before the bitlines rise, and
+the rising bitline then lifts the floating WWL to 1.45 V.
 
 ### Run time
 
-The `signoff run` of that CI run took 9.5 minutes on 8 cores (`-j 8`), and the whole `.ci/run`
-9.6 minutes. Each bench's `minutes` in the configuration is about twice its longest run there.
+CI runs the stock ngspice build, which is about three times slower than the faster build used for
+the design runs, so the times below come from a timed `signoff run signoff/ustboost.toml -j 8`
+with the stock build on the design of commit 3e0013b, with every bench's `minutes` raised to 30.
+It took 49 minutes on 8 cores. Each bench's `minutes` in the configuration is about twice its
+longest run there (`codes`, which CI does not run, has the minutes of `rw`). The whole `.ci/run`
+on a clean clone of the same commit, with an empty HOME, took 47 minutes.
 
-| Bench | Runs | Minutes a run | Core-minutes |
+| Bench | Runs | Minutes a run (mean, longest) | Core-minutes |
 |---|---|---|---|
-| `rw` | 16 | 2.0 | 32.7 |
-| `boost` | 15 | 1.5 | 21.9 |
-| `droop` | 1 | 0.5 | 0.5 |
-| `mc` | 40 | 0.5 | 19.6 |
-| all | 72 | | 74.8 |
+| `rw` | 16 | 7.4, 13.2 | 118 |
+| `boost` | 15 | 6.1, 8.9 | 92 |
+| `droop` | 1 | 1.0 | 1 |
+| `mc` | 40 | 4.0, 6.9 | 160 |
+| `latch` | 5 | 2.4, 3.4 | 12 |
+| all | 77 | | 383 |
 
-From its 75 core-minutes, the run is estimated at about 40 minutes on 2 cores (not run there).
+This is over the 30-minute aim, and it stands in `signoff/pending`. About half of a run is the
+netlist set-up (151 of 279 s for `rw` at tt run alone, with buffers still on Q), because the PDK
+copies 48 model bins into every transistor and that cost grows faster than the number of
+transistors. A deck of 1,600 identical transistors spent 64 s in set-up against 4.5 s for 400
+(stock build, one thread). The `rw` deck has 1,872 transistors and the write-path decks about
+1,650, and the 48 of each bitline driver are the largest share.
 
 ## Using it
 
@@ -105,7 +117,7 @@ GNU make and Python 3. The make targets install the Python packages that the pro
 | `make sim` | One boosted write of 0xAAAA over 0x5555 at the typical corner and 1.20 V. It prints the bench figures and writes `build/sim.png` with WWL, P1's gate, bit 0's bitlines and cell nodes, and VVDD. |
 | `make check` | The measurement tests, then `signoff run` on every configuration in `signoff/`, then the pending list. This is the test command that CI runs (`.ci/run`). |
 | `make latch` | Setup and hold, outside CI: 24 single writes at ss_cold, tt and ff_hot whose inputs turn over near the clock edge, printed as a table. |
-| `make codes` | The code range, outside CI: two back-to-back writes of opposite data and a read at ss_cold with T1 = 3 and T2 = 7, and `rw` in collapse-only mode at sf_hot with T1 = 0 and T2 = 0. |
+| `make codes` | The code range, outside CI: two back-to-back writes of opposite data and a read at ss_cold with T1 = 3 and T2 = 7, and the same cycles in collapse-only mode at sf_hot with T1 = 0 and T2 = 0. |
 
 `signoff run` ends with a verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failure stands in `signoff/pending` with its reason, so the slice is not signed off yet.
@@ -134,7 +146,7 @@ every `rw` run that no bit of Q changes in that time.
 
 The times below are at the slice pins, from CLK at mid-rail to the input at mid-rail, with every
 input driven by `sky130_fd_sc_hd__buf_2` on the core supply. They come from `make latch`
-(schematic, with the HOLD load of all 16 rows in place) on the design of commit COMMIT. Each run
+(schematic, with the HOLD load of all 16 rows in place) on the design of commit 3e0013b. Each run
 is one write of 0xAAAA over 0x5555 whose WE, SEL and data inputs all turn over once near the
 edge. A bit is lost when its cell does not hold the value that its D pin had at the edge.
 
