@@ -113,3 +113,12 @@ HDR_OFF and RWL_EN, so the benches drove HOLD into 16 column latches and one row
 hold time that they showed was short of the real array. ``row_load`` now has the HOLD and holdb
 gates of 15 SEL latches, and the HOLD wire estimate covers 16 rows as well as 16 columns
 (21 fF).
+
+Code range run judged on a foreign row
+--------------------------------------
+
+``make codes`` ran its collapse-only case on ``rw`` at sf_hot and 1.80 V, and ``signoff sim``
+judged every row of ``rw`` there, so the target failed on ``write_energy`` (6.54 pJ), a row that
+the specification sets at tt and 1.50 V only, although the writes and reads had 0 errors. The case
+now runs on ``codes``, which no row uses: two writes of opposite data and a read with T1 = 0 and
+T2 = 0.

@@ -186,6 +186,7 @@ below. Each was then run on the slice schematic, and both held.
      - ``row_load`` has the HOLD and holdb gates of 15 SEL latches, and the HOLD wire estimate
        covers the rows as well as the columns. Setup and hold are measured with that load and
        given in the pin table.
-     - Row ``input_hold`` (``latch`` with every input turning over 0.5 ns after the edge, every
-       corner at 1.20 V) and ``make latch`` (setup and hold at ss_cold, tt and ff_hot). The
+     - Row ``input_hold`` (``latch`` with every source turning over 0.5 ns after the edge, every
+       corner at 1.20 V, which at ss_cold puts the falling inputs about 1.0 ns after the edge at
+       the pins) and ``make latch`` (setup and hold at ss_cold, tt and ff_hot). The
        controller's flow must take the hold time as its output hold requirement, not yet run.

@@ -60,7 +60,7 @@ names fewer, and the worst value is given with the corner and supply where it oc
 | write_time: clock edge to both cell nodes at 90% with WWL low | at most 6 ns | 5.79 ns | ss_cold, 1.20 V |
 | write_energy: energy from VDD for one 16-bit write | at most 6 pJ | 4.76 pJ | tt, 1.50 V |
 | read_hold (own row): bits of Q lost before the next read | 0 bits | 0 bits | every corner and supply |
-| input_hold (own row): bits lost with inputs turning over 0.5 ns after the edge | 0 bits | 0 bits | every corner, 1.20 V |
+| input_hold (own row): bits lost with inputs turning over 0.5 ns after the edge at their sources | 0 bits | 0 bits | every corner, 1.20 V |
 | model_overshoot, logic rows | | not built | see `signoff/pending` |
 
 The same run also prints figures that no row holds. The ratio of the overshoot at ff_hot and
@@ -158,9 +158,12 @@ edge. A bit is lost when its cell does not hold the value that its D pin had at 
 
 The falling edge of the buffer is slow at ss_cold and 1.20 V, so a falling D reaches the pin
 about 0.5 ns after a rising one from the same source edge. Drive the inputs so that they settle
-0.3 ns before the rising edge and hold for 0.5 ns after it. The row `input_hold` checks the
-0.5 ns hold in CI at every corner at 1.20 V. The benches themselves change every input 1.0 ns
-after the clock edge.
+0.3 ns before the rising edge and hold for 0.5 ns after it. The row `input_hold` runs in CI at every
+corner at 1.20 V with every source turning over 0.5 ns after the clock source edge, which puts
+each input pin at least 0.49 ns after the CLK pin. At ss_cold the falling inputs then reach their
+pins about 1.0 ns after the edge, so there the row holds the rising D at 0.5 ns and only the
+sweep holds the falling D, at 0.34 ns. The benches themselves change every input 1.0 ns after the
+clock edge.
 
 ## Repository
 
