@@ -52,7 +52,8 @@ Xbd14 deven_in 0 0 vddb vddb d14 sky130_fd_sc_hd__buf_2
 Xbd15 dodd_in 0 0 vddb vddb d15 sky130_fd_sc_hd__buf_2
 
 * row under test
-Xrow hold sel wwl_en float hdr_off rwl_en
+Xselect hold sel wwl_en float hdr_off rwl_en en_b float_b header_b rwl_b vdd 0 row_select
+Xrow en_b float_b header_b rwl_b
 + wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15
 + wblx0 wblx1 wblx2 wblx3 wblx4 wblx5 wblx6 wblx7 wblx8 wblx9 wblx10 wblx11 wblx12 wblx13 wblx14 wblx15
 + rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15

@@ -1,8 +1,8 @@
 * Boosted write row
-.subckt boost_row HOLD SEL WWL_EN FLOAT HDR_OFF RWL_EN WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7 WBL8 WBL9 WBL10 WBL11 WBL12 WBL13 WBL14 WBL15 WBLX0 WBLX1 WBLX2 WBLX3 WBLX4 WBLX5 WBLX6 WBLX7 WBLX8 WBLX9 WBLX10 WBLX11 WBLX12 WBLX13 WBLX14 WBLX15 RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15 WWL RWL VVDD VDD VSS
+.subckt boost_row EN_B FLOAT_B HEADER_B RWL_B WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7 WBL8 WBL9 WBL10 WBL11 WBL12 WBL13 WBL14 WBL15 WBLX0 WBLX1 WBLX2 WBLX3 WBLX4 WBLX5 WBLX6 WBLX7 WBLX8 WBLX9 WBLX10 WBLX11 WBLX12 WBLX13 WBLX14 WBLX15 RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15 WWL RWL VVDD VDD VSS
 
 * row driver and header
-XDRV HOLD SEL WWL_EN FLOAT HDR_OFF RWL_EN WWL RWL VVDD VDD VSS wwl_driver
+XDRV EN_B FLOAT_B HEADER_B RWL_B WWL RWL VVDD VDD VSS wwl_driver
 
 * cells
 X0 WWL WBL0 WBLX0 RWL RBL0 VVDD VDD VSS bitcell

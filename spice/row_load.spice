@@ -2,7 +2,7 @@
 .subckt row_load HOLD WWL_EN FLOAT HDR_OFF RWL_EN VDD VSS
 
 * HOLD inputs of the SEL latches
-* Each device copies a HOLD or holdb gate of wwl_driver with SEL latched low, so it must follow any change there.
+* Each device copies a HOLD or holdb gate of row_select with SEL latched low, so it must follow any change there.
 XHP holdb HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=15
 XHN holdb HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15
 XLP2 VDD HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=15
@@ -13,7 +13,7 @@ XLN1 latch_n VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 XKP2 VDD holdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15
 
 * WWL_EN gates
-* Each group copies the first gate of wwl_driver with SEL latched low, so it must follow any change there.
+* Each group copies the first gate of row_select with SEL latched low, so it must follow any change there.
 XEP1 en_b WWL_EN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=15
 XEP2 en_b VSS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=15
 XEN2 en_b WWL_EN en_n VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=15

@@ -11,7 +11,8 @@ Xreplica RUN T1_0 T1_1 T1_DONE VDD VSS replica_delay
 Xdelay BL_EN T2_0 T2_1 T2_2 T2_DONE T2_END VDD VSS delay_line
 
 * selected row and the other 15 row drivers
-Xrow HOLD SEL WWL_EN FLOAT HDR_OFF RWL_EN
+Xselect HOLD SEL WWL_EN FLOAT HDR_OFF RWL_EN EN_B FLOAT_B HEADER_B RWL_B VDD VSS row_select
+Xrow EN_B FLOAT_B HEADER_B RWL_B
 + WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7 WBL8 WBL9 WBL10 WBL11 WBL12 WBL13 WBL14 WBL15
 + WBLX0 WBLX1 WBLX2 WBLX3 WBLX4 WBLX5 WBLX6 WBLX7 WBLX8 WBLX9 WBLX10 WBLX11 WBLX12 WBLX13 WBLX14 WBLX15
 + RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15
@@ -59,6 +60,10 @@ Cwwl WWL VSS 6f $ remove once boost_row is extracted
 Crwl RWL VSS 6f $ remove once boost_row is extracted
 Cvvdd VVDD VSS 6f $ remove once boost_row is extracted
 Cwwl_en WWL_EN VSS 8f $ 16 rows
+Cen_b EN_B VSS 2f $ select to driver
+Cfloat_b FLOAT_B VSS 2f $ select to driver
+Cheader_b HEADER_B VSS 2f $ select to driver
+Crwl_b RWL_B VSS 2f $ select to driver
 Cfloat FLOAT VSS 8f $ 16 rows
 Chdr_off HDR_OFF VSS 8f $ 16 rows
 Crwl_en RWL_EN VSS 21f $ 16 rows and 16 columns
