@@ -5,7 +5,7 @@ CORES ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_OUT := build/signoff/ustboost.sim.boost
 
-.PHONY: all deps sim check test signoff codes latch clean
+.PHONY: all deps sim check test signoff codes latch crossings clean
 
 all: check
 
@@ -42,6 +42,29 @@ codes:
 # input setup and hold at three corners, recorded outside CI
 latch: deps
 	$(PYTHON) scripts/latch_sweep.py
+
+# corner crossings that the supply and temperature ranges allow, recorded outside CI
+CROSSINGS := rw_ss_cold_1v8 rw_ff_hot_1v2 boost_ff_hot_1v2 boost_ss_hot boost_ff_cold \
+             rw_fs_hot_1v8 rw_sf_cold_1v2 droop_sf_hot_1v5
+SIM = signoff sim signoff/ustboost.toml
+
+crossings: $(addprefix build/crossings/,$(addsuffix .log,$(CROSSINGS)))
+	@echo "crossings: results"
+	@for case in $(CROSSINGS); do echo "== $$case"; grep -E "^(row |[a-z]+ [a-z_]+ )" build/crossings/$$case.log; done
+
+build/crossings/%.log:
+	@mkdir -p build/crossings
+	@echo "crossings: $*"
+	@$(SIM) $(CASE_$*) --out build/crossings/$* > $@ 2>&1 || echo "crossings: $* failed, see $@"
+
+CASE_rw_ss_cold_1v8 = rw --corner ss_cold --at vdd=1.8
+CASE_rw_ff_hot_1v2 = rw --corner ff_hot --at vdd=1.2
+CASE_boost_ff_hot_1v2 = boost --corner ff_hot --at vdd=1.2
+CASE_boost_ss_hot = boost --corner ss_cold --at temp=125 --at vdd=1.2,1.5,1.8 -j 3
+CASE_boost_ff_cold = boost --corner ff_hot --at temp=-40 --at vdd=1.2,1.5,1.8 -j 3
+CASE_rw_fs_hot_1v8 = rw --corner fs_cold --at temp=125 --at vdd=1.8
+CASE_rw_sf_cold_1v2 = rw --corner sf_hot --at temp=-40 --at vdd=1.2
+CASE_droop_sf_hot_1v5 = droop --corner sf_hot --at vdd=1.5
 
 clean:
 	rm -rf build spec

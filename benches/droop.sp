@@ -94,23 +94,23 @@ Xcolumn13 wbl13 wblx13 rbl13 vdd 0 column_load
 Xcolumn14 wbl14 wblx14 rbl14 vdd 0 column_load
 Xcolumn15 wbl15 wblx15 rbl15 vdd 0 column_load
 
-* read bitlines at their precharged level
-Vrbl0 rbl0 0 {vdd}
-Vrbl1 rbl1 0 {vdd}
-Vrbl2 rbl2 0 {vdd}
-Vrbl3 rbl3 0 {vdd}
-Vrbl4 rbl4 0 {vdd}
-Vrbl5 rbl5 0 {vdd}
-Vrbl6 rbl6 0 {vdd}
-Vrbl7 rbl7 0 {vdd}
-Vrbl8 rbl8 0 {vdd}
-Vrbl9 rbl9 0 {vdd}
-Vrbl10 rbl10 0 {vdd}
-Vrbl11 rbl11 0 {vdd}
-Vrbl12 rbl12 0 {vdd}
-Vrbl13 rbl13 0 {vdd}
-Vrbl14 rbl14 0 {vdd}
-Vrbl15 rbl15 0 {vdd}
+* read bitlines held by their precharge devices, as in read_column
+XPRECHARGE0 rbl0 0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPRECHARGE1 rbl1 0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPRECHARGE2 rbl2 0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPRECHARGE3 rbl3 0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPRECHARGE4 rbl4 0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPRECHARGE5 rbl5 0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPRECHARGE6 rbl6 0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPRECHARGE7 rbl7 0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPRECHARGE8 rbl8 0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPRECHARGE9 rbl9 0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPRECHARGE10 rbl10 0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPRECHARGE11 rbl11 0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPRECHARGE12 rbl12 0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPRECHARGE13 rbl13 0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPRECHARGE14 rbl14 0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPRECHARGE15 rbl15 0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * wire estimates
 Cwwl wwl 0 6f

@@ -1,8 +1,12 @@
 * Slice inputs through bench buffers
 
-* static pins
-Vboost boost_in 0 {boost_level}
-Vsic sic_in 0 {vdd}
+* mode pins
+* A deck can change the mode once, at mode_change, by setting these after its include.
+.param sic_level={vdd} mode_change=1 boost_after={boost_level} sic_after={sic_level}
+Vboost boost_in 0 pwl(0 {boost_level} {mode_change} {boost_level} {mode_change+tr} {boost_after})
+Vsic sic_in 0 pwl(0 {sic_level} {mode_change} {sic_level} {mode_change+tr} {sic_after})
+
+* code pins
 Vt10 t10_in 0 {t1_code0*vdd}
 Vt11 t11_in 0 {t1_code1*vdd}
 Vt20 t20_in 0 {t2_code0*vdd}

@@ -2,7 +2,8 @@
 
 .save v(vdd) i(Vdd) v(clk) v(we) v(re) v(sel) v(boost_en) v(sic_en)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
-+ v(xdut.wwl) v(xdut.float) 
++ v(xdut.wwl) v(xdut.float) v(xdut.vvdd)
++ v(xdut.wbl0) v(xdut.wblx0) v(xdut.wbl1) v(xdut.wblx1) v(xdut.wbl2) v(xdut.wblx2) v(xdut.wbl3) v(xdut.wblx3) v(xdut.wbl4) v(xdut.wblx4) v(xdut.wbl5) v(xdut.wblx5) v(xdut.wbl6) v(xdut.wblx6) v(xdut.wbl7) v(xdut.wblx7) v(xdut.wbl8) v(xdut.wblx8) v(xdut.wbl9) v(xdut.wblx9) v(xdut.wbl10) v(xdut.wblx10) v(xdut.wbl11) v(xdut.wblx11) v(xdut.wbl12) v(xdut.wblx12) v(xdut.wbl13) v(xdut.wblx13) v(xdut.wbl14) v(xdut.wblx14) v(xdut.wbl15) v(xdut.wblx15)
 + v(xdut.xrow.x0.q) v(xdut.xrow.x0.qb) v(xdut.xrow.x1.q) v(xdut.xrow.x1.qb) v(xdut.xrow.x2.q) v(xdut.xrow.x2.qb) v(xdut.xrow.x3.q) v(xdut.xrow.x3.qb) v(xdut.xrow.x4.q) v(xdut.xrow.x4.qb) v(xdut.xrow.x5.q) v(xdut.xrow.x5.qb) v(xdut.xrow.x6.q) v(xdut.xrow.x6.qb) v(xdut.xrow.x7.q) v(xdut.xrow.x7.qb) v(xdut.xrow.x8.q) v(xdut.xrow.x8.qb) v(xdut.xrow.x9.q) v(xdut.xrow.x9.qb) v(xdut.xrow.x10.q) v(xdut.xrow.x10.qb) v(xdut.xrow.x11.q) v(xdut.xrow.x11.qb) v(xdut.xrow.x12.q) v(xdut.xrow.x12.qb) v(xdut.xrow.x13.q) v(xdut.xrow.x13.qb) v(xdut.xrow.x14.q) v(xdut.xrow.x14.qb) v(xdut.xrow.x15.q) v(xdut.xrow.x15.qb)
 * 50 ps steps with a tight truncation limit, because the setup already costs more than the run
 .option trtol=1
@@ -14,6 +15,39 @@ run
 let idd = -i(Vdd)
 let wwl = v(xdut.wwl)
 let float = v(xdut.float)
+let vvdd = v(xdut.vvdd)
+let wbl0 = v(xdut.wbl0)
+let wblx0 = v(xdut.wblx0)
+let wbl1 = v(xdut.wbl1)
+let wblx1 = v(xdut.wblx1)
+let wbl2 = v(xdut.wbl2)
+let wblx2 = v(xdut.wblx2)
+let wbl3 = v(xdut.wbl3)
+let wblx3 = v(xdut.wblx3)
+let wbl4 = v(xdut.wbl4)
+let wblx4 = v(xdut.wblx4)
+let wbl5 = v(xdut.wbl5)
+let wblx5 = v(xdut.wblx5)
+let wbl6 = v(xdut.wbl6)
+let wblx6 = v(xdut.wblx6)
+let wbl7 = v(xdut.wbl7)
+let wblx7 = v(xdut.wblx7)
+let wbl8 = v(xdut.wbl8)
+let wblx8 = v(xdut.wblx8)
+let wbl9 = v(xdut.wbl9)
+let wblx9 = v(xdut.wblx9)
+let wbl10 = v(xdut.wbl10)
+let wblx10 = v(xdut.wblx10)
+let wbl11 = v(xdut.wbl11)
+let wblx11 = v(xdut.wblx11)
+let wbl12 = v(xdut.wbl12)
+let wblx12 = v(xdut.wblx12)
+let wbl13 = v(xdut.wbl13)
+let wblx13 = v(xdut.wblx13)
+let wbl14 = v(xdut.wbl14)
+let wblx14 = v(xdut.wblx14)
+let wbl15 = v(xdut.wbl15)
+let wblx15 = v(xdut.wblx15)
 let c0 = v(xdut.xrow.x0.q)
 let cb0 = v(xdut.xrow.x0.qb)
 let c1 = v(xdut.xrow.x1.q)
@@ -48,5 +82,5 @@ let c15 = v(xdut.xrow.x15.q)
 let cb15 = v(xdut.xrow.x15.qb)
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt vdd idd clk we re sel boost_en sic_en d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 wwl float c0 cb0 c1 cb1 c2 cb2 c3 cb3 c4 cb4 c5 cb5 c6 cb6 c7 cb7 c8 cb8 c9 cb9 c10 cb10 c11 cb11 c12 cb12 c13 cb13 c14 cb14 c15 cb15
+wrdata waves.txt vdd idd clk we re sel boost_en sic_en d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 wwl float vvdd wbl0 wblx0 wbl1 wblx1 wbl2 wblx2 wbl3 wblx3 wbl4 wblx4 wbl5 wblx5 wbl6 wblx6 wbl7 wblx7 wbl8 wblx8 wbl9 wblx9 wbl10 wblx10 wbl11 wblx11 wbl12 wblx12 wbl13 wblx13 wbl14 wblx14 wbl15 wblx15 c0 cb0 c1 cb1 c2 cb2 c3 cb3 c4 cb4 c5 cb5 c6 cb6 c7 cb7 c8 cb8 c9 cb9 c10 cb10 c11 cb11 c12 cb12 c13 cb13 c14 cb14 c15 cb15
 .endc

@@ -1,28 +1,27 @@
-* Write path of the slice with the read bitlines at their precharged level
+* Write path of the slice with the read bitline precharge devices
 
 * write path of the slice
 Xdut clk we re sel boost_en sic_en t1_0 t1_1 t2_0 t2_1 t2_2
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + pch_n rwl_en rwl_enb rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 vdd 0 ustboost_write
-Vrbl0 rbl0 0 {vdd}
-Vrbl1 rbl1 0 {vdd}
-Vrbl2 rbl2 0 {vdd}
-Vrbl3 rbl3 0 {vdd}
-Vrbl4 rbl4 0 {vdd}
-Vrbl5 rbl5 0 {vdd}
-Vrbl6 rbl6 0 {vdd}
-Vrbl7 rbl7 0 {vdd}
-Vrbl8 rbl8 0 {vdd}
-Vrbl9 rbl9 0 {vdd}
-Vrbl10 rbl10 0 {vdd}
-Vrbl11 rbl11 0 {vdd}
-Vrbl12 rbl12 0 {vdd}
-Vrbl13 rbl13 0 {vdd}
-Vrbl14 rbl14 0 {vdd}
-Vrbl15 rbl15 0 {vdd}
 
-* gates of the 16 RBL precharge devices on PCH_N, which switches in every cycle
-XPCHLOAD vdd pch_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=16
+* read bitlines held by their precharge devices, as in read_column
+XPRECHARGE0 rbl0 pch_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPRECHARGE1 rbl1 pch_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPRECHARGE2 rbl2 pch_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPRECHARGE3 rbl3 pch_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPRECHARGE4 rbl4 pch_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPRECHARGE5 rbl5 pch_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPRECHARGE6 rbl6 pch_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPRECHARGE7 rbl7 pch_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPRECHARGE8 rbl8 pch_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPRECHARGE9 rbl9 pch_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPRECHARGE10 rbl10 pch_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPRECHARGE11 rbl11 pch_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPRECHARGE12 rbl12 pch_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPRECHARGE13 rbl13 pch_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPRECHARGE14 rbl14 pch_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPRECHARGE15 rbl15 pch_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * start at 0x5555
 .ic v(xdut.xrow.x0.q)={vdd} v(xdut.xrow.x0.qb)={0}

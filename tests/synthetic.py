@@ -17,13 +17,15 @@ def pulse(time, start, stop, rise=100e-12):
     return edge(time, start, rise) - edge(time, stop, rise)
 
 
-def slice_table(cycles, overshoots, boost=True, stored=0x5555, read_flip=0, energy_scale=1.0, q_drop=0):
+def slice_table(cycles, overshoots, boost=True, stored=0x5555, read_flip=0, energy_scale=1.0, q_drop=0, spikes=(), modes=None):
     """A table of a run of write ('w', data) and read ('r',) cycles, each in one 10 ns period.
 
     Each write lifts WWL by the next overshoot (in % of VDD) for 2 ns, flips its cell nodes 3 ns after
     the edge and draws 1 mA for 1 ns from the supply. A read puts the stored word on Q, with the bits in
     read_flip inverted, and holds it until the next read, except the bits in q_drop, which fall
-    0.3 ns after the falling CLK edge.
+    0.3 ns after the falling CLK edge. Each (offset, height) in spikes adds a 50 ps spike of height
+    (in % of VDD) to the WWL of every write, offset seconds after its cycle starts. modes gives the
+    (BOOST_EN, SIC_EN) levels that each cycle latches, in place of the fixed boost pins.
     """
     count = len(cycles)
     time = np.arange(0.0, count * PERIOD + 1.5e-9, STEP)
@@ -53,6 +55,9 @@ def slice_table(cycles, overshoots, boost=True, stored=0x5555, read_flip=0, ener
         start = lead + k * PERIOD
         hold = start + 0.5e-9
         window = (time >= hold - PERIOD) & (time < hold)
+        if modes:
+            table["boost_en"][window] = VDD * modes[k][0]
+            table["sic_en"][window] = VDD * modes[k][1]
         if cycle[0] == "w":
             value = cycle[1]
             table["we"][window] = VDD
@@ -61,6 +66,8 @@ def slice_table(cycles, overshoots, boost=True, stored=0x5555, read_flip=0, ener
             shot = next(shots)
             table["wwl"] += VDD * pulse(time, start + 0.3e-9, start + 4e-9)
             table["wwl"] += VDD * shot / 100 * pulse(time, start + 1.5e-9, start + 3.5e-9)
+            for offset, height in spikes:
+                table["wwl"] += VDD * height / 100 * pulse(time, start + offset, start + offset + 20e-12, rise=10e-12)
             table["float"] += VDD * pulse(time, start + 1.2e-9, start + 3.5e-9)
             table["hdr_off"] += VDD * pulse(time, start + 1.2e-9, start + 3.5e-9)
             table["pg"] -= VDD * pulse(time, start + 0.2e-9, start + 1.2e-9)
@@ -92,4 +99,30 @@ def slice_table(cycles, overshoots, boost=True, stored=0x5555, read_flip=0, ener
         table[f"wblx{bit}"] = lines[BITS + bit]
     table["sel"] = table["we"].copy()
     table["wbl_data"] = lines[0] if cycles[0][0] == "w" and cycles[0][1] & 1 else lines[BITS]
+    return table
+
+
+def unselected_table(stored=0x5555, data=0xAAAA, bump=0.0, dip=0.0, flipped=0, swing=True):
+    """One write of data on the columns of a row that is not selected and stores stored.
+
+    WWL rises to bump and VVDD falls by dip (both in % of VDD) while the bitlines are high, and the bits
+    in flipped lose their data then.
+    """
+    table = slice_table([("w", data)], [0], stored=stored)
+    time = table["time"]
+    lead = 1e-9
+    table["sel"][:] = 0.0
+    table["wwl"] = VDD * bump / 100 * pulse(time, lead + 1.5e-9, lead + 3.5e-9)
+    table["vdd"] = np.full(time.size, VDD)
+    table["vvdd"] = VDD * (1 - dip / 100 * pulse(time, lead + 1.5e-9, lead + 3.5e-9))
+    for bit in range(BITS):
+        one = stored >> bit & 1
+        level = VDD * one * np.ones(time.size)
+        if flipped >> bit & 1:
+            level = np.where((time > lead + 2e-9) & (time < lead + 3e-9), VDD - level, level)
+        table[f"c{bit}"] = level
+        table[f"cb{bit}"] = VDD - level
+        if not swing:
+            table[f"wbl{bit}"][:] = 0.0
+            table[f"wblx{bit}"][:] = 0.0
     return table

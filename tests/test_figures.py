@@ -3,8 +3,9 @@
 import numpy as np
 import pytest
 
-from synthetic import VDD, slice_table
-from ustboost.figures import boost_figures, droop_figures, latch_figures, mc_figures, rw_figures
+from synthetic import VDD, pulse, slice_table, unselected_table
+from ustboost.figures import (boost_figures, core_figures, droop_figures, latch_figures, mc_figures, modes_figures,
+                              rw_figures, unselected_figures)
 from ustboost.waves import WaveError
 
 RW = [("w", 0xAAAA), ("r",), ("w", 0xFFFF), ("r",), ("w", 0x0000), ("r",)]
@@ -166,3 +167,118 @@ def test_latch_fails_on_an_input_that_never_changes():
     table["sel"] = np.full(table["time"].size, VDD)
     with pytest.raises(WaveError):
         latch_figures(table)
+
+
+@pytest.mark.parametrize("offset", [1.0e-9, 3.7e-9])
+def test_boost_reads_the_plateau_and_not_a_spike_outside_the_window(offset):
+    figures = boost_figures(slice_table(BOOST, [10, 10, 10, 10], spikes=[(offset, 20)]))
+    assert figures["overshoot_pct"] == pytest.approx(10, abs=0.05)
+    assert figures["peak_v"] == pytest.approx(VDD * 1.2, abs=2e-3)
+
+
+def test_boost_counts_a_spike_inside_the_window():
+    figures = boost_figures(slice_table(BOOST, [10, 10, 10, 10], spikes=[(2.5e-9, 5)]))
+    assert figures["overshoot_pct"] == pytest.approx(15, abs=0.05)
+
+
+def test_boost_gives_the_restore_glitch_above_the_plateau():
+    figures = boost_figures(slice_table(BOOST, [10, 10, 10, 10], spikes=[(3.7e-9, 20)]))
+    # WWL is at VDD * 1.10 at T2_DONE and the spike lifts it to VDD * 1.20 afterwards
+    assert figures["restore_glitch_pct"] == pytest.approx(10, abs=0.1)
+    assert boost_figures(slice_table(BOOST, [10, 10, 10, 10]))["restore_glitch_pct"] == pytest.approx(0, abs=0.05)
+
+
+def test_boost_fails_when_no_data_bitline_rises():
+    table = slice_table(BOOST, [10, 10, 10, 10])
+    for bit in range(16):
+        table[f"wbl{bit}"][:] = 0.0
+        table[f"wblx{bit}"][:] = 0.0
+    with pytest.raises(WaveError):
+        boost_figures(table)
+
+
+def test_boost_fails_when_the_restore_never_comes():
+    table = slice_table(BOOST, [10, 10, 10, 10])
+    table["t2_done"][:] = 0.0
+    with pytest.raises(WaveError):
+        boost_figures(table)
+
+
+MODES = [("w", 0xAAAA), ("r",), ("w", 0x5555), ("r",)]
+
+
+def test_modes_gives_errors_and_pulse_by_mode():
+    table = slice_table(MODES, [0, 0], modes=[(0, 0), (0, 0), (1, 0), (1, 0)])
+    figures = modes_figures(table)
+    assert figures["off_errors"] == 0
+    assert figures["reserved_errors"] == 0
+    assert figures["off_wwl_pulses"] == 1
+    # WWL is above 50% from 0.35 ns to 4.05 ns after the cycle starts
+    assert figures["off_wwl_pulse_ns"] == pytest.approx(3.7, abs=0.02)
+
+
+@pytest.mark.parametrize("flip, off, reserved", [(0x0003, 2, 2), (0, 0, 0)])
+def test_modes_counts_wrong_bits_of_each_read(flip, off, reserved):
+    table = slice_table(MODES, [0, 0], modes=[(0, 0), (0, 0), (1, 0), (1, 0)], read_flip=flip)
+    figures = modes_figures(table)
+    assert (figures["off_errors"], figures["reserved_errors"]) == (off, reserved)
+
+
+@pytest.mark.parametrize("order, first, second", [((0, 1), "off", "reserved"), ((1, 0), "reserved", "off")])
+def test_modes_names_the_mode_in_either_order(order, first, second):
+    pins = [(order[0], 0), (order[0], 0), (order[1], 0), (order[1], 0)]
+    table = slice_table(MODES, [0, 0], modes=pins)
+
+    # invert bit 0 of the second read only
+    late = table["time"] > 32e-9
+    table["q0"][late] = VDD - table["q0"][late]
+    figures = modes_figures(table)
+    assert figures[f"{first}_errors"] == 0
+    assert figures[f"{second}_errors"] == 1
+
+
+def test_modes_fails_on_a_write_without_its_read():
+    with pytest.raises(WaveError):
+        modes_figures(slice_table([("w", 0xAAAA), ("w", 0x5555), ("r",)], [0, 0], modes=[(0, 0), (1, 0), (1, 0)]))
+
+
+def test_unselected_reads_bump_dip_and_disturbed_bits():
+    figures = unselected_figures(unselected_table(bump=4, dip=7, flipped=0x0101))
+    assert figures["disturbed_bits"] == 2
+    assert figures["wwl_bump_pct"] == pytest.approx(4, abs=0.05)
+    assert figures["vvdd_dip_pct"] == pytest.approx(7, abs=0.05)
+    assert unselected_figures(unselected_table())["disturbed_bits"] == 0
+
+
+def test_unselected_fails_when_the_columns_do_not_swing():
+    with pytest.raises(WaveError):
+        unselected_figures(unselected_table(swing=False))
+
+
+def test_unselected_fails_on_a_selected_row():
+    table = unselected_table()
+    table["sel"][:] = VDD
+    with pytest.raises(WaveError):
+        unselected_figures(table)
+
+
+def core_table(plateau=10, spike=20):
+    """WWL at VDD, a plateau from the bitline rise to the float's fall, then a restore spike."""
+    time = np.arange(0.0, 12e-9, 10e-12)
+    wwl = VDD * (pulse(time, 1e-9, 8e-9) + plateau / 100 * pulse(time, 4e-9, 7e-9))
+    wwl += VDD * spike / 100 * pulse(time, 7.3e-9, 7.35e-9, rise=10e-12)
+    return {"time": time, "vdd": np.full(time.size, VDD), "wwl": wwl,
+            "float": VDD * pulse(time, 3e-9, 7.2e-9), "wbl_data": VDD * pulse(time, 3.95e-9, 9e-9)}
+
+
+def test_core_reads_the_plateau_and_the_peak():
+    figures = core_figures(core_table())
+    assert figures["overshoot_pct"] == pytest.approx(10, abs=0.05)
+    assert figures["peak_v"] == pytest.approx(VDD * 1.2, abs=2e-3)
+
+
+def test_core_fails_when_the_float_never_ends():
+    table = core_table()
+    table["float"] = np.where(table["time"] > 3e-9, VDD, 0.0)
+    with pytest.raises(WaveError):
+        core_figures(table)

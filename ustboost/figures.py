@@ -3,7 +3,7 @@
 import numpy as np
 
 from ustboost.waves import (WaveError, count_pulses, crossings, energy, first_crossing, peak,
-                            settle_time, signal, value_at)
+                            settle_time, signal, value_at, window)
 
 BITS = 16
 PERIOD = 10e-9
@@ -65,15 +65,74 @@ def cycles(table, vdd):
     return found
 
 
-def overshoot_pct(table, cycle, vdd):
-    """WWL peak above VDD inside a cycle, in % of VDD."""
-    top = peak(table["time"], signal(table, "wwl"), cycle["edge"], cycle["end"])
-    return 100.0 * (top - vdd) / vdd, top
-
-
 def data_bitline(cycle, bit):
     """The bitline that rises for the written value of one bit."""
     return f"wbl{bit}" if cycle["data"] >> bit & 1 else f"wblx{bit}"
+
+
+def boost_window(table, cycle, vdd, end_name, end_direction):
+    """From the first data bitline at 50% to the restore signal's 50% crossing.
+
+    The restore couples N1's gate edge into the floating WWL, so the boost is read only up to the
+    restore and the glitch after it is kept out of the overshoot.
+    """
+    time = table["time"]
+    rises = []
+    for bit in range(BITS):
+        found = crossings(time, signal(table, data_bitline(cycle, bit)), 0.5 * vdd, 1)
+        rises += [when for when in found if cycle["edge"] < when < cycle["end"]]
+    if not rises:
+        raise WaveError(f"no data bitline rises in the write at {cycle['edge']:.4g} s")
+    start = min(rises)
+    stop = first_crossing(time, signal(table, end_name), 0.5 * vdd, end_direction, start, cycle["end"])
+    return start, stop
+
+
+def overshoot_pct(table, cycle, vdd, end_name, end_direction):
+    """Highest WWL above VDD while the boost acts, the whole-cycle peak, and the restore glitch.
+
+    Returns the plateau overshoot in % of VDD, the cycle's highest WWL in V, and the glitch (highest
+    WWL after the restore less the WWL at the restore) in % of VDD.
+    """
+    time, wwl = table["time"], signal(table, "wwl")
+    start, stop = boost_window(table, cycle, vdd, end_name, end_direction)
+    plateau = peak(time, wwl, start, stop)
+    top = peak(time, wwl, cycle["edge"], cycle["end"])
+    glitch = peak(time, wwl, stop, cycle["end"]) - value_at(time, wwl, stop)
+    return 100.0 * (plateau - vdd) / vdd, top, 100.0 * glitch / vdd
+
+
+def read_errors(table, found, index, written, vdd):
+    """Wrong bits of Q at the falling edge of a read, and bits lost before the next read."""
+    if written is None:
+        raise WaveError("a read comes before any write, so its data is unknown")
+    time = table["time"]
+    cycle = found[index]
+    sample = first_crossing(time, signal(table, "clk"), 0.5 * vdd, -1, cycle["edge"], cycle["end"])
+    later_reads = [other["edge"] for other in found[index + 1:] if other["read"]]
+    until = later_reads[0] if later_reads else time[-1]
+    held = (time > sample) & (time < until)
+    wrong = lost = 0
+    for bit in range(BITS):
+        output = signal(table, f"q{bit}")
+        level = value_at(time, output, sample)
+        expected = bool(written >> bit & 1)
+        if 0.1 * vdd < level < 0.9 * vdd or (level > 0.5 * vdd) != expected:
+            wrong += 1
+
+        # Q must hold the read data from the falling edge until the next read
+        elif np.any((output[held] > 0.5 * vdd) != expected):
+            lost += 1
+    return wrong, lost
+
+
+def mode_name(table, cycle, vdd):
+    """The mode that a write latches from BOOST_EN and SIC_EN."""
+    boost = high(table, "boost_en", cycle["edge"], vdd)
+    collapse = high(table, "sic_en", cycle["edge"], vdd)
+    if collapse:
+        return "boost" if boost else "collapse"
+    return "reserved" if boost else "off"
 
 
 def rw_figures(table):
@@ -108,28 +167,12 @@ def rw_figures(table):
             spent = energy(time, voltage, current, cycle["edge"], cycle["end"])
             figures[f"{label}_energy_pj"] = spent * 1e12
             energies.append(spent * 1e12)
-            over, top = overshoot_pct(table, cycle, vdd)
+            over, top, _ = overshoot_pct(table, cycle, vdd, "hdr_off", -1)
             overshoots.append(over)
             peaks.append(top)
         elif cycle["read"]:
             read_number += 1
-            if written is None:
-                raise WaveError("a read comes before any write, so its data is unknown")
-            sample = first_crossing(time, signal(table, "clk"), 0.5 * vdd, -1, cycle["edge"], cycle["end"])
-            later_reads = [other["edge"] for other in found[index + 1:] if other["read"]]
-            until = later_reads[0] if later_reads else time[-1]
-            held = (time > sample) & (time < until)
-            wrong = lost = 0
-            for bit in range(BITS):
-                output = signal(table, f"q{bit}")
-                level = value_at(time, output, sample)
-                expected = bool(written >> bit & 1)
-                if 0.1 * vdd < level < 0.9 * vdd or (level > 0.5 * vdd) != expected:
-                    wrong += 1
-                elif np.any((output[held] > 0.5 * vdd) != expected):
-                    lost += 1
-
-            # Q must hold the read data from the falling edge until the next read
+            wrong, lost = read_errors(table, found, index, written, vdd)
             figures[f"read{read_number}_errors"] = wrong
             figures[f"read{read_number}_lost_bits"] = lost
             errors += wrong + lost
@@ -190,13 +233,15 @@ def boost_figures(table):
     if len(writes) != len(names):
         raise WaveError(f"the boost bench needs {len(names)} writes, found {len(writes)}")
     figures = {}
-    overshoots, peaks, times = [], [], []
+    overshoots, peaks, glitches, times = [], [], [], []
     worst_chain = None
     for name, cycle in zip(names, writes):
-        over, top = overshoot_pct(table, cycle, vdd)
+        over, top, glitch = overshoot_pct(table, cycle, vdd, "t2_done", 1)
         figures[f"overshoot_{name}_pct"] = over
+        figures[f"glitch_{name}_pct"] = glitch
         overshoots.append(over)
         peaks.append(top)
+        glitches.append(glitch)
         elapsed, end = write_time(table, cycle, vdd)
         figures[f"write_time_{name}_ns"] = elapsed * 1e9
         if cycle["boost"] and (not times or elapsed > max(times)):
@@ -204,11 +249,86 @@ def boost_figures(table):
         times.append(elapsed)
     figures["overshoot_pct"] = min(overshoots)
     figures["peak_v"] = max(peaks)
+    figures["restore_glitch_pct"] = max(glitches)
     figures["write_time_ns"] = max(times) * 1e9
     if worst_chain:
         for name, value in worst_chain.items():
             figures[f"{name}_ns"] = value
     return figures
+
+
+def modes_figures(table):
+    """Read-back errors and the WWL pulse of each write, by the mode it was written in."""
+    vdd = supply(table)
+    time = table["time"]
+    wwl = signal(table, "wwl")
+    found = cycles(table, vdd)
+    figures = {}
+    written = mode = None
+    for index, cycle in enumerate(found):
+        if cycle["write"] and cycle["read"]:
+            raise WaveError(f"WE and RE are both high at {cycle['edge']:.4g} s")
+        if cycle["write"]:
+            written, mode = cycle["data"], mode_name(table, cycle, vdd)
+            if f"{mode}_errors" in figures:
+                raise WaveError(f"the bench writes twice in mode {mode}")
+            rise = first_crossing(time, wwl, 0.5 * vdd, 1, cycle["edge"], cycle["end"])
+            fall = first_crossing(time, wwl, 0.5 * vdd, -1, rise, cycle["end"])
+            figures[f"{mode}_wwl_pulses"] = count_pulses(time, wwl, 0.5 * vdd, cycle["edge"], cycle["end"])
+            figures[f"{mode}_wwl_pulse_ns"] = 1e9 * (fall - rise)
+            figures[f"{mode}_errors"] = None
+        elif cycle["read"]:
+            if mode is None or figures[f"{mode}_errors"] is not None:
+                raise WaveError(f"the read at {cycle['edge']:.4g} s follows no write of its own")
+            wrong, lost = read_errors(table, found, index, written, vdd)
+            figures[f"{mode}_errors"] = wrong + lost
+    missing = [name for name, value in figures.items() if value is None]
+    if missing or not figures:
+        raise WaveError("every write of the modes bench needs a read-back")
+    return figures
+
+
+def unselected_figures(table):
+    """Bits of an unselected row disturbed by a write on its columns, its WWL bump and VVDD dip."""
+    vdd = supply(table)
+    time = table["time"]
+    found = cycles(table, vdd)
+    if len(found) != 1 or not found[0]["write"]:
+        raise WaveError("the unselected bench needs one write cycle")
+    cycle = found[0]
+    if high(table, "sel", cycle["edge"], vdd):
+        raise WaveError("SEL is high at the edge, so the row is selected")
+
+    # the columns must really swing, or the row is never disturbed
+    swung = 0
+    for bit in range(BITS):
+        rising = [when for when in crossings(time, signal(table, data_bitline(cycle, bit)), 0.5 * vdd, 1)
+                  if cycle["edge"] < when < cycle["end"]]
+        swung += bool(rising)
+    if swung < BITS:
+        raise WaveError(f"only {swung} of {BITS} data bitlines rise in the write")
+
+    start = time >= cycle["edge"]
+    disturbed = 0
+    for bit in range(BITS):
+        node, other = signal(table, f"c{bit}")[start], signal(table, f"cb{bit}")[start]
+        if np.any((node > other) != (node[0] > other[0])):
+            disturbed += 1
+    return {
+        "disturbed_bits": disturbed,
+        "wwl_bump_pct": 100.0 * peak(time, signal(table, "wwl"), cycle["edge"], cycle["end"]) / vdd,
+        "vvdd_dip_pct": 100.0 * (vdd - float(np.min(window(time, signal(table, "vvdd"), cycle["edge"], cycle["end"])[1]))) / vdd,
+    }
+
+
+def core_figures(table):
+    """Overshoot of the row alone while its bench holds the float, and the whole-run peak."""
+    vdd = supply(table)
+    time, wwl = table["time"], signal(table, "wwl")
+    start = first_crossing(time, signal(table, "wbl_data"), 0.5 * vdd, 1)
+    stop = first_crossing(time, signal(table, "float"), 0.5 * vdd, -1, start)
+    plateau = peak(time, wwl, start, stop)
+    return {"overshoot_pct": 100.0 * (plateau - vdd) / vdd, "peak_v": float(np.max(wwl))}
 
 
 def droop_figures(table):
@@ -312,4 +432,5 @@ def latch_figures(table):
 
 
 BENCHES = {"rw": rw_figures, "boost": boost_figures, "droop": droop_figures, "mc": mc_figures,
-           "latch": latch_figures}
+           "latch": latch_figures, "modes": modes_figures, "unselected": unselected_figures,
+           "core": core_figures}

@@ -1,0 +1,47 @@
+ustboost writes in mode off and in the reserved mode code
+
+.include spice/boost_row.spice
+.include spice/ustboost.spice
+
+.param vdd=1.8
+.param period=10n t0=2n tr=100p th=1n
+.param boost_level=0
+.param t1_code0=1 t1_code1=0 t2_code0=1 t2_code1=1 t2_code2=0
+
+* supplies
+Vdd vdd 0 {vdd}
+Vbench vddb 0 {vdd}
+
+* clock, write and read back twice
+Vclk clk_in 0 pulse(0 {vdd} {t0} {tr} {tr} {period/2-tr} {period} 4)
+Vwe we_in 0 pulse({vdd} 0 {t0+th} {tr} {tr} {period-tr} {2*period})
+Vre re_in 0 pulse(0 {vdd} {t0+th} {tr} {tr} {period-tr} {2*period})
+Vsel sel_in 0 {vdd}
+
+* data 0xAAAA in mode off, then 0x5555 in the reserved code (BOOST_EN alone)
+Vdeven deven_in 0 pwl(0 0 {t0+th} 0 {t0+th+tr} {vdd} {t0+period+th} {vdd} {t0+period+th+tr} 0)
+Vdodd dodd_in 0 pwl(0 {vdd} {t0+th} {vdd} {t0+th+tr} 0 {t0+period+th} 0 {t0+period+th+tr} {vdd})
+
+.include benches/inputs.inc
+.param sic_level=0 mode_change={t0+period+th} boost_after={vdd} sic_after=0
+.include benches/slice.inc
+
+* start at 0x5555
+.include benches/start_5555.inc
+
+.save v(vdd) i(Vdd) v(clk) v(we) v(re) v(boost_en) v(sic_en)
++ v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
++ v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
++ v(xdut.xslice.wwl)
+.option trtol=1
+.tran 50p {t0+4*period+1.2n}
+
+.control
+set num_threads=1
+run
+let wwl = v(xdut.xslice.wwl)
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt vdd clk we re boost_en sic_en d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 wwl
+.endc
+.end
