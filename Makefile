@@ -5,14 +5,18 @@ CORES ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_OUT := build/signoff/ustboost.sim.boost
 
-.PHONY: all deps sim check test signoff codes latch clean
+.PHONY: all deps layout sim check test signoff codes latch clean
 
 all: check
 
 # Python packages that the project imports
 deps:
 	@echo "deps: installing Python packages"
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib gdstk
+
+# drawn core and its picture
+layout: deps
+	$(PYTHON) layout/boost_row.py build/gds/boost_row.gds
 
 # one boosted write at the typical corner, with a plot
 sim: deps

@@ -1,0 +1,403 @@
+"""Boosted write row layout"""
+
+import os
+import sys
+
+import gdstk
+
+GRID = 0.005
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "npc": (95, 20), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44),
+    "met2": (69, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "boundary": (235, 4),
+}
+LABELS = {"met1": (68, 5), "met2": (69, 5)}
+
+# device rules
+CONTACT_GAP = 0.36
+END_REGION = 0.52
+INNER_REGION = 0.72
+STACK_REGION = 0.55
+GATE_PAD_OFFSET = 0.45
+SLOT_MARGIN = 0.15
+
+# vertical plan of every strip
+RAIL_Y = 0.325
+GLOBAL_TRACKS = {"WWL": 1.1, "RWL": 1.7, "VVDD": 2.16}
+N_BOTTOM = 2.55
+TRACK_PITCH = 0.46
+TRACK_WIDTH = 0.26
+CHANNEL_GAP = 0.9
+
+# row plan
+BITS = 16
+PORTS_LEFT = ["EN_B", "FLOAT_B", "HEADER_B", "RWL_B"]
+DRIVER_STRAP = 1.5
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
+                             layer=LAYERS[layer][0], datatype=LAYERS[layer][1]))
+
+
+def square(cell, layer, x, y, width, height=None):
+    height = width if height is None else height
+    box(cell, layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+
+def via_stack(cell, x, y, from_li=True, metal2=True):
+    if from_li:
+        square(cell, "mcon", x, y, 0.17)
+    square(cell, "met1", x, y, 0.26, 0.32)
+    if metal2:
+        square(cell, "via", x, y, 0.15)
+        square(cell, "met2", x, y, 0.26, 0.32)
+
+
+def poly_contact(cell, x, y):
+    square(cell, "poly", x, y, 0.33)
+    square(cell, "licon", x, y, 0.17)
+    square(cell, "npc", x, y, 0.37)
+    square(cell, "li", x, y, 0.33)
+
+
+class Device:
+    """One MOS of one or more gates on a single diffusion, left to right."""
+
+    def __init__(self, name, kind, width, length, gates, nodes, lvt=False):
+        assert len(nodes) == len(gates) + 1
+        self.name, self.kind, self.width, self.length = name, kind, width, length
+        self.gates, self.nodes, self.lvt = gates, nodes, lvt
+
+    def regions(self):
+        inner = [INNER_REGION if node else STACK_REGION for node in self.nodes[1:-1]]
+        return [END_REGION] + inner + [END_REGION]
+
+    def span(self):
+        return sum(self.regions()) + len(self.gates) * self.length
+
+    def layout(self, x0):
+        """Gate centres and node contact positions from the diffusion's left edge."""
+        gate_x, node_x = [], [x0 + END_REGION - CONTACT_GAP]
+        x = x0 + END_REGION
+        for index, region in enumerate(self.regions()[1:]):
+            gate_x.append(x + self.length / 2)
+            x += self.length
+            node_x.append(x + region / 2 if index < len(self.gates) - 1 else x + CONTACT_GAP)
+            x += region
+        return gate_x, node_x
+
+
+def mos(cell, device, x0, y0, gate_pads=True):
+    """Draw a MOS with its diffusion contacts and implants; return its terminals.
+
+    y0 is the diffusion's edge on the rail side: the bottom for NMOS, the top for PMOS.
+    """
+    width, length = device.width, device.length
+    sign = 1 if device.kind == "n" else -1
+    bottom, top = (y0, y0 + width) if sign > 0 else (y0 - width, y0)
+    span = device.span()
+    box(cell, "diff", x0, bottom, x0 + span, top)
+    gate_x, node_x = device.layout(x0)
+
+    # gates, extended to the contact side
+    pad_y = top + GATE_PAD_OFFSET if sign > 0 else bottom - GATE_PAD_OFFSET
+    for x in gate_x:
+        if sign > 0:
+            box(cell, "poly", x - length / 2, bottom - 0.13, x + length / 2, pad_y if gate_pads else top + 0.13)
+        else:
+            box(cell, "poly", x - length / 2, pad_y if gate_pads else bottom - 0.13, x + length / 2, top + 0.13)
+
+    if device.lvt:
+        box(cell, "lvtn", gate_x[0] - length / 2 - 0.18, bottom - 0.18, gate_x[-1] + length / 2 + 0.18, top + 0.18)
+
+    # diffusion contacts
+    count = max(1, int((width - 0.12 + 0.17) / 0.34 + 1e-9))
+    first = (bottom + top) / 2 - (count - 1) * 0.17
+    centre = (bottom + top) / 2
+    terminals = []
+    for x, node in zip(node_x, device.nodes):
+        if node is None:
+            continue
+        for index in range(count):
+            square(cell, "licon", x, first + index * 0.34, 0.17)
+        box(cell, "li", x - 0.085, first - 0.165, x + 0.085, first + (count - 1) * 0.34 + 0.165)
+        terminals.append((node, x, centre, "diff", (bottom, top)))
+
+    # gate contacts, one per net
+    if gate_pads:
+        done = {}
+        for x, net in zip(gate_x, device.gates):
+            if net in done:
+                box(cell, "poly", done[net] - 0.165, pad_y - 0.165, x + length / 2, pad_y + 0.165)
+                continue
+            done[net] = x
+            poly_contact(cell, x, pad_y)
+            terminals.append((net, x, pad_y, "gate", None))
+    return terminals, gate_x
+
+
+class Strip:
+    """Slots of devices above a shared rail and track plan, wired through one channel of tracks."""
+
+    def __init__(self, name, slots, local_nets, bitlines=(), right_margin=0.0, band_margin=0.0, tap_inset=0.0,
+                 left_margin=0.0):
+        self.cell = gdstk.Cell(name)
+        self.slots, self.local_nets, self.bitlines = slots, local_nets, set(bitlines)
+        self.right_margin, self.band_margin, self.tap_inset = right_margin, band_margin, tap_inset
+        self.left_margin = left_margin
+        devices = [device for slot in slots for device in slot["devices"]]
+        self.n_height = max(device.width for device in devices if device.kind == "n")
+        self.p_height = max(device.width for device in devices if device.kind == "p")
+        self.track_y = dict(GLOBAL_TRACKS)
+        first = N_BOTTOM + self.n_height + CHANNEL_GAP
+        for index, net in enumerate(local_nets):
+            self.track_y[net] = snap(first + index * TRACK_PITCH)
+        last = first + (len(local_nets) - 1) * TRACK_PITCH
+        self.p_bottom = snap(last + CHANNEL_GAP)
+        self.p_top = snap(self.p_bottom + self.p_height)
+        self.rail_y = snap(self.p_top + 0.755)
+        self.top = snap(self.p_top + 1.14)
+        self.track_x = {}
+        self.pins = {}
+        self.draw()
+
+    def drop(self, net, x, y):
+        """Take one terminal to its track or bitline."""
+        cell = self.cell
+        if net in self.bitlines:
+            self.pins.setdefault(net, x)
+            return
+        track = self.track_y[net]
+        half = 0.07 if abs(y - track) > 0.8 else 0.13
+        box(cell, "met2", x - half, min(y, track), x + half, max(y, track))
+        square(cell, "via", x, track, 0.15)
+        square(cell, "met2", x, track, 0.26, 0.32)
+        low, high = self.track_x.get(net, (x, x))
+        self.track_x[net] = (min(low, x), max(high, x))
+
+    def strap(self, node, x, bottom, top, kind):
+        """Tie a diffusion node to its rail in li."""
+        if node == "VSS" and kind == "n":
+            box(self.cell, "li", x - 0.085, RAIL_Y - 0.165, x + 0.085, top - 0.1)
+        elif node == "VDD" and kind == "p":
+            box(self.cell, "li", x - 0.085, bottom + 0.1, x + 0.085, self.rail_y + 0.165)
+        else:
+            raise ValueError(f"{node} cannot be strapped on a {kind} device")
+
+    def draw(self):
+        cell = self.cell
+        x = SLOT_MARGIN + self.left_margin
+        for slot in self.slots:
+            devices = slot["devices"]
+            span = max(device.span() for device in devices)
+            paired = len(devices) == 2
+            for device in devices:
+                offset = x + (span - device.span()) / 2
+                y0 = N_BOTTOM if device.kind == "n" else self.p_top
+                terminals, gate_x = mos(cell, device, offset, y0, gate_pads=not paired)
+                for net, tx, ty, what, extent in terminals:
+                    if net in ("VSS", "VDD") and what == "diff":
+                        self.strap(net, tx, extent[0], extent[1], device.kind)
+                        continue
+                    via_stack(cell, tx, ty)
+                    self.drop(net, tx, ty)
+            if paired:
+                self.join_gates(devices, x + span / 2)
+            x += span + 2 * SLOT_MARGIN
+        self.width = snap(x - SLOT_MARGIN + self.right_margin)
+        self.draw_tracks()
+        self.draw_bands()
+
+    def join_gates(self, devices, x):
+        """Run one gate from the NMOS to the PMOS of an inverter, contacted on its input track."""
+        length = devices[0].length
+        assert all(device.length == length for device in devices)
+        net = devices[0].gates[0]
+        p_width = max(device.width for device in devices if device.kind == "p")
+        box(self.cell, "poly", x - length / 2, N_BOTTOM, x + length / 2, self.p_top - p_width)
+        track = self.track_y[net]
+        poly_contact(self.cell, x, track)
+        via_stack(self.cell, x, track, metal2=False)
+        low, high = self.track_x.get(net, (x, x))
+        self.track_x[net] = (min(low, x), max(high, x))
+
+    def draw_tracks(self):
+        for net in self.local_nets:
+            low, high = self.track_x[net]
+            y = self.track_y[net]
+            box(self.cell, "met1", low - 0.2, y - TRACK_WIDTH / 2, high + 0.2, y + TRACK_WIDTH / 2)
+
+    def draw_bands(self):
+        cell, width, end = self.cell, self.width, self.width - self.band_margin
+        box(cell, "nsdm", 0, N_BOTTOM - 0.125, end, N_BOTTOM + self.n_height + 0.125)
+        box(cell, "psdm", 0, self.p_bottom - 0.125, end, self.p_top + 0.3)
+        box(cell, "nwell", 0, self.p_bottom - 0.3, width, self.top)
+
+        # well tap and VDD rail
+        box(cell, "nsdm", 0, self.p_top + 0.3, width, self.top - 0.055)
+        box(cell, "tap", 0.3, self.p_top + 0.55, width - self.tap_inset, self.p_top + 0.96)
+        tie_row(cell, 0.3, width - self.tap_inset, self.rail_y, 0, width)
+
+
+def tie_row(cell, x0, x1, y, rail_x0, rail_x1):
+    """Contacts along a tap strip, with its li and met1 rail."""
+    box(cell, "li", rail_x0, y - 0.165, rail_x1, y + 0.165)
+    box(cell, "met1", rail_x0, y - 0.24, rail_x1, y + 0.24)
+    count = int((x1 - x0 - 0.34) / 0.68)
+    start = (x0 + x1) / 2 - (count - 1) * 0.34
+    for index in range(count):
+        square(cell, "licon", start + index * 0.68, y, 0.17)
+        square(cell, "mcon", start + index * 0.68, y, 0.17)
+
+
+def nfet(name, width, length, gates, nodes, lvt=False):
+    return Device(name, "n", width, length, gates, nodes, lvt)
+
+
+def pfet(name, width, length, gates, nodes, lvt=False):
+    return Device(name, "p", width, length, gates, nodes, lvt)
+
+
+def slot(*devices):
+    return {"devices": list(devices)}
+
+
+def bitcell():
+    """The 8T cell, with its write pass devices mirrored about the centre."""
+    slots = [
+        slot(nfet("XAQ", 0.42, 0.15, ["WWL"], ["WBL", "Q"])),
+        slot(nfet("XNQ", 0.42, 0.15, ["QB"], ["VSS", "Q"]), pfet("XPQ", 0.42, 0.15, ["QB"], ["VVDD", "Q"])),
+        slot(nfet("XRW", 0.42, 0.15, ["RWL", "Q"], ["RBL", None, "VSS"])),
+        slot(nfet("XNQB", 0.42, 0.15, ["Q"], ["QB", "VSS"]), pfet("XPQB", 0.42, 0.15, ["Q"], ["QB", "VVDD"])),
+        slot(nfet("XAQB", 0.42, 0.15, ["WWL"], ["QB", "WBLX"])),
+    ]
+    return Strip("bitcell", slots, ["QB", "Q"], bitlines=["WBL", "WBLX", "RBL"])
+
+
+def driver():
+    """The WWL driver and header, inputs at the left and the final stage next to the cells."""
+    slots = [
+        slot(pfet("XEIP", 2.5, 0.35, ["EN_B"], ["VDD", "en"], lvt=True)),
+        slot(nfet("XEIN", 1.5, 0.15, ["EN_B"], ["VSS", "en"], lvt=True)),
+        slot(pfet("XFIP", 2.5, 0.35, ["FLOAT_B"], ["VDD", "float_row"], lvt=True)),
+        slot(nfet("XFIN", 1.0, 0.15, ["FLOAT_B"], ["VSS", "float_row"], lvt=True)),
+        slot(pfet("XFBP", 1.68, 0.35, ["float_row"], ["VDD", "float_b_buf"], lvt=True)),
+        slot(nfet("XFBN", 1.0, 0.15, ["float_row"], ["VSS", "float_b_buf"], lvt=True)),
+        slot(pfet("XDP1", 0.84, 0.35, ["en"], ["VDD", "predrive"], lvt=True)),
+        slot(pfet("XDP3", 2.5, 0.35, ["float_b_buf"], ["VDD", "predrive"], lvt=True)),
+        slot(nfet("XDN1", 2.0, 0.15, ["float_b_buf", "en"], ["VSS", None, "predrive"], lvt=True)),
+        slot(nfet("XAN1", 0.42, 0.15, ["float_row"], ["VSS", "late1"]),
+             pfet("XAP1", 0.42, 0.15, ["float_row"], ["VDD", "late1"])),
+        slot(nfet("XAN2", 0.42, 0.15, ["late1"], ["VSS", "late2"]),
+             pfet("XAP2", 0.42, 0.15, ["late1"], ["VDD", "late2"])),
+        slot(nfet("XAN3", 0.42, 0.15, ["late2"], ["VSS", "late_b"]),
+             pfet("XAP3", 0.42, 0.15, ["late2"], ["VDD", "late_b"])),
+        slot(pfet("XAP4", 0.84, 0.35, ["late_b"], ["VDD", "late"], lvt=True)),
+        slot(nfet("XAN4", 0.42, 0.15, ["late_b"], ["VSS", "late"], lvt=True)),
+        slot(nfet("XTN", 2.0, 0.15, ["late_b"], ["predrive", "P1_GATE"])),
+        slot(pfet("XTP", 1.0, 0.35, ["late"], ["predrive", "P1_GATE"])),
+        slot(pfet("XCP1", 0.84, 0.35, ["float_row"], ["VDD", "kick_b"], lvt=True)),
+        slot(pfet("XCP2", 0.84, 0.35, ["late_b"], ["VDD", "kick_b"], lvt=True)),
+        slot(nfet("XCN1", 2.0, 0.15, ["late_b", "float_row"], ["VSS", None, "kick_b"], lvt=True)),
+        slot(pfet("XKICK", 4.0, 0.25, ["kick_b"], ["VDD", "P1_GATE"])),
+        slot(pfet("XGP1", 0.84, 0.35, ["float_row"], ["VDD", "tie_b"], lvt=True)),
+        slot(pfet("XGP2", 0.84, 0.35, ["late"], ["VDD", "tie_b"], lvt=True)),
+        slot(nfet("XGN1", 0.84, 0.15, ["late", "float_row"], ["VSS", None, "tie_b"], lvt=True)),
+        slot(pfet("XTIE", 0.42, 0.15, ["tie_b"], ["P1_GATE", "WWL"])),
+        slot(pfet("XBP2", 4.0, 0.35, ["float_row", "en"], ["VDD", None, "N1_GATE"], lvt=True)),
+        slot(nfet("XBN1", 1.0, 0.15, ["en"], ["VSS", "N1_GATE"], lvt=True)),
+        slot(nfet("XBN2", 0.42, 0.15, ["float_row"], ["VSS", "N1_GATE"], lvt=True)),
+        slot(pfet("XRIP", 0.84, 0.35, ["HEADER_B"], ["VDD", "header_off"], lvt=True)),
+        slot(nfet("XRIN", 1.0, 0.15, ["HEADER_B"], ["VSS", "header_off"], lvt=True)),
+        slot(pfet("XHDR", 4.0, 0.15, ["header_off"], ["VDD", "VVDD"])),
+        slot(nfet("XWIN", 1.0, 0.15, ["RWL_B"], ["VSS", "RWL"]),
+             pfet("XWIP", 2.0, 0.15, ["RWL_B"], ["VDD", "RWL"])),
+        slot(nfet("XCW", 1.0, 0.5, ["WWL"], ["VSS", "VSS"])),
+        slot(nfet("XN1", 2.5, 0.15, ["N1_GATE", "N1_GATE"], ["VSS", "WWL", "VSS"])),
+        slot(pfet("XP1", 4.0, 0.15, ["P1_GATE", "P1_GATE"], ["VDD", "WWL", "VDD"])),
+    ]
+    local = ["EN_B", "FLOAT_B", "HEADER_B", "RWL_B", "en", "float_row", "float_b_buf", "predrive", "late1",
+             "late2", "late_b", "late", "P1_GATE", "kick_b", "tie_b", "N1_GATE", "header_off"]
+    return Strip("wwl_driver", slots, local, right_margin=DRIVER_STRAP, band_margin=DRIVER_STRAP,
+                 tap_inset=0.3, left_margin=0.3)
+
+
+def label(cell, text, layer, x, y):
+    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=LABELS[layer][0], texttype=LABELS[layer][1]))
+
+
+def boost_row():
+    """The driver at the left and 16 cells to its right, mirrored in pairs."""
+    library = gdstk.Library("ustboost", unit=1e-6, precision=1e-9)
+    drive, cell = driver(), bitcell()
+    top = gdstk.Cell("boost_row")
+    for part in (drive.cell, cell.cell, top):
+        library.add(part)
+
+    # placement
+    top.add(gdstk.Reference(drive.cell, (0, 0)))
+    start = drive.width
+    right = snap(start + BITS * cell.width)
+    for bit in range(BITS):
+        if bit % 2 == 0:
+            top.add(gdstk.Reference(cell.cell, (snap(start + bit * cell.width), 0)))
+        else:
+            top.add(gdstk.Reference(cell.cell, (snap(start + (bit + 1) * cell.width), 0),
+                                    rotation=3.141592653589793, x_reflection=True))
+
+    # substrate tap and VSS rail
+    box(top, "psdm", 0, 0, right, 0.655)
+    box(top, "tap", 0.3, 0.12, right - 0.3, 0.53)
+    tie_row(top, 0.3, right - 0.3, RAIL_Y, 0, right)
+    label(top, "VSS", "met1", 0, RAIL_Y)
+
+    # row tracks
+    for net, y in GLOBAL_TRACKS.items():
+        low = drive.track_x[net][0] if net in drive.track_x else start
+        box(top, "met1", low - 0.2, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
+        label(top, net, "met1", right, y)
+
+    # bitlines
+    for bit in range(BITS):
+        for net, x in cell.pins.items():
+            column = snap(start + bit * cell.width + x if bit % 2 == 0 else start + (bit + 1) * cell.width - x)
+            box(top, "met2", column - 0.07, 0, column + 0.07, cell.top)
+            label(top, f"{net}{bit}", "met2", column, 0)
+
+    # driver inputs to the left edge
+    for net in PORTS_LEFT:
+        low, high = drive.track_x[net]
+        y = drive.track_y[net]
+        box(top, "met1", 0, y - TRACK_WIDTH / 2, low, y + TRACK_WIDTH / 2)
+        label(top, net, "met1", 0, y)
+
+    # VDD from the driver's rail down to the cells' rail
+    strap = snap(drive.width - DRIVER_STRAP / 2)
+    box(top, "met1", strap - 0.24, cell.rail_y - 0.24, strap + 0.24, drive.rail_y + 0.24)
+    box(top, "met1", strap - 0.24, cell.rail_y - 0.24, start, cell.rail_y + 0.24)
+    label(top, "VDD", "met1", 0, drive.rail_y)
+
+    height = max(drive.top, cell.top)
+    box(top, "boundary", 0, 0, right, height)
+    return library, drive, cell, right, height
+
+
+def main():
+    output = sys.argv[1] if len(sys.argv) > 1 else "build/gds/boost_row.gds"
+    library, drive, cell, right, height = boost_row()
+    os.makedirs(os.path.dirname(output), exist_ok=True)
+    library.write_gds(output)
+    print(f"layout: wrote {output}")
+    print(f"layout: row {right:.3f} x {height:.3f} um, {right * height:.1f} um2")
+    print(f"layout: cell {cell.width:.3f} x {cell.top:.3f} um, {cell.width * cell.top:.2f} um2")
+    print(f"layout: driver {drive.width:.3f} x {drive.top:.3f} um, {drive.width * drive.top:.1f} um2")
+
+
+if __name__ == "__main__":
+    main()
