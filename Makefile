@@ -17,6 +17,7 @@ deps:
 # drawn core and its picture
 layout: deps
 	$(PYTHON) layout/boost_row.py build/gds/boost_row.gds
+	klayout -zz -r layout/plot_boost_row.py
 
 # one boosted write at the typical corner, with a plot
 sim: deps

@@ -24,8 +24,8 @@ SLOT_MARGIN = 0.15
 
 # vertical plan of every strip
 RAIL_Y = 0.325
-GLOBAL_TRACKS = {"WWL": 1.1, "RWL": 1.7, "VVDD": 2.16}
-N_BOTTOM = 2.55
+GLOBAL_TRACKS = {"WWL": 1.2, "RWL": 2.1, "VVDD": 2.56}
+N_BOTTOM = 2.95
 TRACK_PITCH = 0.46
 TRACK_WIDTH = 0.26
 CHANNEL_GAP = 0.9
@@ -309,7 +309,6 @@ def driver():
         slot(pfet("XGP1", 0.84, 0.35, ["float_row"], ["VDD", "tie_b"], lvt=True)),
         slot(pfet("XGP2", 0.84, 0.35, ["late"], ["VDD", "tie_b"], lvt=True)),
         slot(nfet("XGN1", 0.84, 0.15, ["late", "float_row"], ["VSS", None, "tie_b"], lvt=True)),
-        slot(pfet("XTIE", 0.42, 0.15, ["tie_b"], ["P1_GATE", "WWL"])),
         slot(pfet("XBP2", 4.0, 0.35, ["float_row", "en"], ["VDD", None, "N1_GATE"], lvt=True)),
         slot(nfet("XBN1", 1.0, 0.15, ["en"], ["VSS", "N1_GATE"], lvt=True)),
         slot(nfet("XBN2", 0.42, 0.15, ["float_row"], ["VSS", "N1_GATE"], lvt=True)),
@@ -318,6 +317,7 @@ def driver():
         slot(pfet("XHDR", 4.0, 0.15, ["header_off"], ["VDD", "VVDD"])),
         slot(nfet("XWIN", 1.0, 0.15, ["RWL_B"], ["VSS", "RWL"]),
              pfet("XWIP", 2.0, 0.15, ["RWL_B"], ["VDD", "RWL"])),
+        slot(pfet("XTIE", 0.42, 0.15, ["tie_b"], ["P1_GATE", "WWL"])),
         slot(nfet("XCW", 1.0, 0.5, ["WWL"], ["VSS", "VSS"])),
         slot(nfet("XN1", 2.5, 0.15, ["N1_GATE", "N1_GATE"], ["VSS", "WWL", "VSS"])),
         slot(pfet("XP1", 4.0, 0.15, ["P1_GATE", "P1_GATE"], ["VDD", "WWL", "VDD"])),
