@@ -19,6 +19,7 @@ CONTACT_GAP = 0.36
 END_REGION = 0.52
 INNER_REGION = 0.72
 STACK_REGION = 0.55
+TIGHT_REGION = 0.29
 GATE_PAD_OFFSET = 0.45
 SLOT_MARGIN = 0.15
 
@@ -69,12 +70,14 @@ def poly_contact(cell, x, y):
 class Device:
     """One MOS of one or more gates on a single diffusion, left to right."""
 
-    def __init__(self, name, kind, width, length, gates, nodes, lvt=False):
+    def __init__(self, name, kind, width, length, gates, nodes, lvt=False, tight=False):
         assert len(nodes) == len(gates) + 1
         self.name, self.kind, self.width, self.length = name, kind, width, length
-        self.gates, self.nodes, self.lvt = gates, nodes, lvt
+        self.gates, self.nodes, self.lvt, self.tight = gates, nodes, lvt, tight
 
     def regions(self):
+        if self.tight:
+            return [TIGHT_REGION] * len(self.nodes)
         inner = [INNER_REGION if node else STACK_REGION for node in self.nodes[1:-1]]
         return [END_REGION] + inner + [END_REGION]
 
@@ -83,12 +86,14 @@ class Device:
 
     def layout(self, x0):
         """Gate centres and node contact positions from the diffusion's left edge."""
-        gate_x, node_x = [], [x0 + END_REGION - CONTACT_GAP]
-        x = x0 + END_REGION
-        for index, region in enumerate(self.regions()[1:]):
+        regions = self.regions()
+        gate_x, node_x = [], [x0 + regions[0] / 2 if self.tight else x0 + END_REGION - CONTACT_GAP]
+        x = x0 + regions[0]
+        for index, region in enumerate(regions[1:]):
             gate_x.append(x + self.length / 2)
             x += self.length
-            node_x.append(x + region / 2 if index < len(self.gates) - 1 else x + CONTACT_GAP)
+            last = index == len(self.gates) - 1 and not self.tight
+            node_x.append(x + CONTACT_GAP if last else x + region / 2)
             x += region
         return gate_x, node_x
 
@@ -133,6 +138,10 @@ def mos(cell, device, x0, y0, gate_pads=True):
     if gate_pads:
         done = {}
         for x, net in zip(gate_x, device.gates):
+            if device.tight and not done:
+                # The contact sits beside the rail node, so the narrow drain keeps its drop clear of the gate's.
+                box(cell, "poly", node_x[0] - 0.165, pad_y - 0.165, x + length / 2, pad_y + 0.165)
+                x = node_x[0]
             if net in done:
                 box(cell, "poly", done[net] - 0.165, pad_y - 0.165, x + length / 2, pad_y + 0.165)
                 continue
@@ -256,12 +265,12 @@ def tie_row(cell, x0, x1, y, rail_x0, rail_x1):
         square(cell, "mcon", start + index * 0.68, y, 0.17)
 
 
-def nfet(name, width, length, gates, nodes, lvt=False):
-    return Device(name, "n", width, length, gates, nodes, lvt)
+def nfet(name, width, length, gates, nodes, lvt=False, tight=False):
+    return Device(name, "n", width, length, gates, nodes, lvt, tight)
 
 
-def pfet(name, width, length, gates, nodes, lvt=False):
-    return Device(name, "p", width, length, gates, nodes, lvt)
+def pfet(name, width, length, gates, nodes, lvt=False, tight=False):
+    return Device(name, "p", width, length, gates, nodes, lvt, tight)
 
 
 def slot(*devices):
@@ -319,8 +328,8 @@ def driver():
              pfet("XWIP", 2.0, 0.15, ["RWL_B"], ["VDD", "RWL"])),
         slot(pfet("XTIE", 0.42, 0.15, ["tie_b"], ["P1_GATE", "WWL"])),
         slot(nfet("XCW", 1.0, 0.5, ["WWL"], ["VSS", "VSS"])),
-        slot(nfet("XN1", 2.5, 0.15, ["N1_GATE", "N1_GATE"], ["VSS", "WWL", "VSS"])),
-        slot(pfet("XP1", 4.0, 0.15, ["P1_GATE", "P1_GATE"], ["VDD", "WWL", "VDD"])),
+        slot(nfet("XN1", 2.5, 0.15, ["N1_GATE", "N1_GATE"], ["VSS", "WWL", "VSS"], tight=True)),
+        slot(pfet("XP1", 4.0, 0.15, ["P1_GATE", "P1_GATE"], ["VDD", "WWL", "VDD"], tight=True)),
     ]
     local = ["EN_B", "FLOAT_B", "HEADER_B", "RWL_B", "en", "float_row", "float_b_buf", "predrive", "late1",
              "late2", "late_b", "late", "P1_GATE", "kick_b", "tie_b", "N1_GATE", "header_off"]
