@@ -6,7 +6,7 @@ ustboost core row, one boosted write
 .include spice/column_load.spice
 
 .param vdd=1.2
-.param tr=100p t_wwl=2n t_float=3.5n t_bitline=4.5n t_restore=6.65n t_end=8.65n
+.param tr=100p t_wwl=2n t_float=3.5n t_bitline=4.5n t_restore=6.75n t_end=8.75n
 
 * supplies
 Vdd vdd 0 {vdd}

@@ -2,73 +2,73 @@
 .subckt wwl_driver EN_B FLOAT_B HEADER_B RWL_B WWL RWL VVDD VDD VSS
 
 * row enable inverter
-XEIP en EN_B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XEIN en EN_B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XEIP en EN_B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=1.3 as=1.3 pd=6.04 ps=6.04
+XEIN en EN_B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.78 as=0.78 pd=4.04 ps=4.04
 
 * row float inverters
-XFIP float_row FLOAT_B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XFIN float_row FLOAT_B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XFBP float_b_buf float_row VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XFBN float_b_buf float_row VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFIP float_row FLOAT_B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=1.3 as=1.3 pd=6.04 ps=6.04
+XFIN float_row FLOAT_B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.52 as=0.52 pd=3.04 ps=3.04
+XFBP float_b_buf float_row VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.8736 as=0.8736 pd=4.4 ps=4.4
+XFBN float_b_buf float_row VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.52 as=0.52 pd=3.04 ps=3.04
 
 * P1 predriver
-XDP1 predrive en VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XDP3 predrive float_b_buf VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XDN2 predrive en drive_n VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDN1 drive_n float_b_buf VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDP1 predrive en VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.4368 as=0.4368 pd=2.72 ps=2.72
+XDP3 predrive float_b_buf VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=1.3 as=1.3 pd=6.04 ps=6.04
+XDN2 predrive en drive_n VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=1.04 as=0.55 pd=5.04 ps=2.55
+XDN1 drive_n float_b_buf VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.55 as=1.04 pd=2.55 ps=5.04
 
 * P1 gate transmission gate
 * The gate is released by the delayed float, not by FLOAT, so the predriver helps the kick lift P1's gate.
-XTN predrive late_b P1_GATE VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTP predrive late P1_GATE VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long channel to cut its leak from the boosted gate
+XTN predrive late_b P1_GATE VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=1.04 as=1.04 pd=5.04 ps=5.04
+XTP predrive late P1_GATE VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.52 as=0.52 pd=3.04 ps=3.04 $ long channel to cut its leak from the boosted gate
 
 * kick pulse delay
-XAP1 late1 float_row VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XAN1 late1 float_row VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XAP2 late2 late1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XAN2 late2 late1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XAP3 late_b late2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XAN3 late_b late2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XAP4 late late_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XAN4 late late_b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XAP1 late1 float_row VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.2184 as=0.2184 pd=1.88 ps=1.88
+XAN1 late1 float_row VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.2184 as=0.2184 pd=1.88 ps=1.88
+XAP2 late2 late1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.2184 as=0.2184 pd=1.88 ps=1.88
+XAN2 late2 late1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.2184 as=0.2184 pd=1.88 ps=1.88
+XAP3 late_b late2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.2184 as=0.2184 pd=1.88 ps=1.88
+XAN3 late_b late2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.2184 as=0.2184 pd=1.88 ps=1.88
+XAP4 late late_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.4368 as=0.4368 pd=2.72 ps=2.72
+XAN4 late late_b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.2184 as=0.2184 pd=1.88 ps=1.88
 
 * kick gate
-XCP1 kick_b float_row VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XCP2 kick_b late_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XCN2 kick_b float_row kick_n VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCN1 kick_n late_b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCP1 kick_b float_row VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.4368 as=0.4368 pd=2.72 ps=2.72
+XCP2 kick_b late_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.4368 as=0.4368 pd=2.72 ps=2.72
+XCN2 kick_b float_row kick_n VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=1.04 as=0.55 pd=5.04 ps=2.55
+XCN1 kick_n late_b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.55 as=1.04 pd=2.55 ps=5.04
 
 * tie gate
-XGP1 tie_b float_row VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XGP2 tie_b late VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XGN2 tie_b float_row tie_n VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XGN1 tie_n late VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XGP1 tie_b float_row VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.4368 as=0.4368 pd=2.72 ps=2.72
+XGP2 tie_b late VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.4368 as=0.4368 pd=2.72 ps=2.72
+XGN2 tie_b float_row tie_n VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.4368 as=0.231 pd=2.72 ps=1.39
+XGN1 tie_n late VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.231 as=0.4368 pd=1.39 ps=2.72
 
 * P1 turn-off kick and gate tie
-XKICK P1_GATE kick_b VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long channel to cut its leak from the boosted gate
-XTIE P1_GATE tie_b WWL VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKICK P1_GATE kick_b VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=2.08 as=2.08 pd=9.04 ps=9.04 $ long channel to cut its leak from the boosted gate
+XTIE P1_GATE tie_b WWL VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.2184 as=0.2184 pd=1.88 ps=1.88
 
 * N1 gate, held low while enabled or floating
-XBP2 n1_p float_row VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XBP1 N1_GATE en n1_p VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XBN1 N1_GATE en VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBN2 N1_GATE float_row VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBP2 n1_p float_row VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.1 as=2.08 pd=4.55 ps=9.04
+XBP1 N1_GATE en n1_p VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=2.08 as=1.1 pd=9.04 ps=4.55
+XBN1 N1_GATE en VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.52 as=0.52 pd=3.04 ps=3.04
+XBN2 N1_GATE float_row VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.2184 as=0.2184 pd=1.88 ps=1.88
 
 * final stage
 XP1 WWL P1_GATE VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ shared drain keeps the forward-biased p+ perimeter small
 XN1 WWL N1_GATE VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
 
 * WWL ballast
-XCW VSS WWL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate-only load trims the overshoot at fast hot corners
+XCW VSS WWL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.52 as=0.52 pd=3.04 ps=3.04 $ gate-only load trims the overshoot at fast hot corners
 
 * header inverter
-XRIP header_off HEADER_B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XRIN header_off HEADER_B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sized like the float path, because the header's release starts the cells' recovery
+XRIP header_off HEADER_B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.4368 as=0.4368 pd=2.72 ps=2.72
+XRIN header_off HEADER_B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.52 as=0.52 pd=3.04 ps=3.04 $ sized like the float path, because the header's release starts the cells' recovery
 
 * cell supply header
-XHDR VVDD header_off VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak enough for the collapse, strong enough to restore the cells within the write time
+XHDR VVDD header_off VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=2.08 as=2.08 pd=9.04 ps=9.04 $ weak enough for the collapse, strong enough to restore the cells within the write time
 
 * RWL buffer
-XWIP RWL RWL_B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XWIN RWL RWL_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XWIP RWL RWL_B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=1.04 as=1.04 pd=5.04 ps=5.04
+XWIN RWL RWL_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.52 as=0.52 pd=3.04 ps=3.04
 .ends wwl_driver
