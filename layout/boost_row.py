@@ -99,18 +99,22 @@ class Device:
 
 
 def mos(cell, device, x0, y0, gate_pads=True):
-    """Draw a MOS with its diffusion contacts and implants; return its terminals.
+    """Draw a MOS with its contacts, implant, well and threshold layer; return its terminals.
 
-    y0 is the diffusion's edge on the rail side: the bottom for NMOS, the top for PMOS.
+    y0 is the diffusion's edge on the rail side: the bottom for NMOS, the top for PMOS. The strip's bands
+    cover the gaps between neighbouring implants and wells.
     """
     width, length = device.width, device.length
     sign = 1 if device.kind == "n" else -1
     bottom, top = (y0, y0 + width) if sign > 0 else (y0 - width, y0)
     span = device.span()
     box(cell, "diff", x0, bottom, x0 + span, top)
+    box(cell, "nsdm" if sign > 0 else "psdm", x0 - 0.125, bottom - 0.125, x0 + span + 0.125, top + 0.125)
+    if sign < 0:
+        box(cell, "nwell", x0 - 0.3, bottom - 0.3, x0 + span + 0.3, top + 0.3)
     gate_x, node_x = device.layout(x0)
 
-    # gates, extended to the contact side
+    # draw the gates out to the contact side
     pad_y = top + GATE_PAD_OFFSET if sign > 0 else bottom - GATE_PAD_OFFSET
     for x in gate_x:
         if sign > 0:
@@ -118,10 +122,11 @@ def mos(cell, device, x0, y0, gate_pads=True):
         else:
             box(cell, "poly", x - length / 2, pad_y if gate_pads else bottom - 0.13, x + length / 2, top + 0.13)
 
+    # cover every gate of an LVT device
     if device.lvt:
         box(cell, "lvtn", gate_x[0] - length / 2 - 0.18, bottom - 0.18, gate_x[-1] + length / 2 + 0.18, top + 0.18)
 
-    # diffusion contacts
+    # contact the diffusion nodes
     count = max(1, int((width - 0.12 + 0.17) / 0.34 + 1e-9))
     first = (bottom + top) / 2 - (count - 1) * 0.17
     centre = (bottom + top) / 2
@@ -134,7 +139,7 @@ def mos(cell, device, x0, y0, gate_pads=True):
         box(cell, "li", x - 0.085, first - 0.165, x + 0.085, first + (count - 1) * 0.34 + 0.165)
         terminals.append((node, x, centre, "diff", (bottom, top)))
 
-    # gate contacts, one per net
+    # contact each gate net once
     if gate_pads:
         done = {}
         for x, net in zip(gate_x, device.gates):
@@ -148,7 +153,7 @@ def mos(cell, device, x0, y0, gate_pads=True):
             done[net] = x
             poly_contact(cell, x, pad_y)
             terminals.append((net, x, pad_y, "gate", None))
-    return terminals, gate_x
+    return terminals
 
 
 class Strip:
@@ -209,7 +214,7 @@ class Strip:
             for device in devices:
                 offset = x + (span - device.span()) / 2
                 y0 = N_BOTTOM if device.kind == "n" else self.p_top
-                terminals, gate_x = mos(cell, device, offset, y0, gate_pads=not paired)
+                terminals = mos(cell, device, offset, y0, gate_pads=not paired)
                 for net, tx, ty, what, extent in terminals:
                     if net in ("VSS", "VDD") and what == "diff":
                         self.strap(net, tx, extent[0], extent[1], device.kind)
@@ -248,7 +253,7 @@ class Strip:
         box(cell, "psdm", 0, self.p_bottom - 0.125, end, self.p_top + 0.3)
         box(cell, "nwell", 0, self.p_bottom - 0.3, width, self.top)
 
-        # well tap and VDD rail
+        # tie the well to the VDD rail
         box(cell, "nsdm", 0, self.p_top + 0.3, width, self.top - 0.055)
         box(cell, "tap", 0.3, self.p_top + 0.55, width - self.tap_inset, self.p_top + 0.96)
         tie_row(cell, 0.3, width - self.tap_inset, self.rail_y, 0, width)
@@ -349,7 +354,7 @@ def boost_row():
     for part in (drive.cell, cell.cell, top):
         library.add(part)
 
-    # placement
+    # place the driver and the cells
     top.add(gdstk.Reference(drive.cell, (0, 0)))
     start = drive.width
     right = snap(start + BITS * cell.width)
@@ -360,33 +365,33 @@ def boost_row():
             top.add(gdstk.Reference(cell.cell, (snap(start + (bit + 1) * cell.width), 0),
                                     rotation=3.141592653589793, x_reflection=True))
 
-    # substrate tap and VSS rail
+    # tie the substrate to the VSS rail
     box(top, "psdm", 0, 0, right, 0.655)
     box(top, "tap", 0.3, 0.12, right - 0.3, 0.53)
     tie_row(top, 0.3, right - 0.3, RAIL_Y, 0, right)
     label(top, "VSS", "met1", 0, RAIL_Y)
 
-    # row tracks
+    # run the row tracks to the right edge
     for net, y in GLOBAL_TRACKS.items():
         low = drive.track_x[net][0] if net in drive.track_x else start
         box(top, "met1", low - 0.2, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
         label(top, net, "met1", right, y)
 
-    # bitlines
+    # run the bitlines across the cells
     for bit in range(BITS):
         for net, x in cell.pins.items():
             column = snap(start + bit * cell.width + x if bit % 2 == 0 else start + (bit + 1) * cell.width - x)
             box(top, "met2", column - 0.07, 0, column + 0.07, cell.top)
             label(top, f"{net}{bit}", "met2", column, 0)
 
-    # driver inputs to the left edge
+    # bring the driver inputs to the left edge
     for net in PORTS_LEFT:
         low, high = drive.track_x[net]
         y = drive.track_y[net]
         box(top, "met1", 0, y - TRACK_WIDTH / 2, low, y + TRACK_WIDTH / 2)
         label(top, net, "met1", 0, y)
 
-    # VDD from the driver's rail down to the cells' rail
+    # strap VDD from the driver's rail down to the cells' rail
     strap = snap(drive.width - DRIVER_STRAP / 2)
     box(top, "met1", strap - 0.24, cell.rail_y - 0.24, strap + 0.24, drive.rail_y + 0.24)
     box(top, "met1", strap - 0.24, cell.rail_y - 0.24, start, cell.rail_y + 0.24)
