@@ -157,22 +157,28 @@ def mos(cell, device, x0, y0, gate_pads=True):
 
 
 class Strip:
-    """Slots of devices above a shared rail and track plan, wired through one channel of tracks."""
+    """Slots of devices above a shared rail and track plan, wired through one channel of tracks.
 
-    def __init__(self, name, slots, local_nets, bitlines=(), right_margin=0.0, band_margin=0.0, tap_inset=0.0,
-                 left_margin=0.0):
-        self.cell = gdstk.Cell(name)
-        self.slots, self.local_nets, self.bitlines = slots, local_nets, set(bitlines)
+    Every diffusion faces the channel, so the rails take the long straps in li and the drops stay short.
+    """
+
+    def __init__(self, name, slots, rows, bitlines=(), left_ports=(), right_margin=0.0, band_margin=0.0,
+                 tap_inset=0.0, left_margin=0.0):
+        self.cell, self.name = gdstk.Cell(name), name
+        self.slots, self.rows, self.bitlines, self.left_ports = slots, rows, set(bitlines), set(left_ports)
+        self.local_nets = [net for row in rows for net in row]
         self.right_margin, self.band_margin, self.tap_inset = right_margin, band_margin, tap_inset
         self.left_margin = left_margin
         devices = [device for slot in slots for device in slot["devices"]]
         self.n_height = max(device.width for device in devices if device.kind == "n")
         self.p_height = max(device.width for device in devices if device.kind == "p")
+        self.n_top = snap(N_BOTTOM + self.n_height)
         self.track_y = dict(GLOBAL_TRACKS)
         first = N_BOTTOM + self.n_height + CHANNEL_GAP
-        for index, net in enumerate(local_nets):
-            self.track_y[net] = snap(first + index * TRACK_PITCH)
-        last = first + (len(local_nets) - 1) * TRACK_PITCH
+        for index, row in enumerate(rows):
+            for net in row:
+                self.track_y[net] = snap(first + index * TRACK_PITCH)
+        last = first + (len(rows) - 1) * TRACK_PITCH
         self.p_bottom = snap(last + CHANNEL_GAP)
         self.p_top = snap(self.p_bottom + self.p_height)
         self.rail_y = snap(self.p_top + 0.755)
@@ -213,7 +219,7 @@ class Strip:
             paired = len(devices) == 2
             for device in devices:
                 offset = x + (span - device.span()) / 2
-                y0 = N_BOTTOM if device.kind == "n" else self.p_top
+                y0 = self.n_top - device.width if device.kind == "n" else self.p_bottom + device.width
                 terminals = mos(cell, device, offset, y0, gate_pads=not paired)
                 for net, tx, ty, what, extent in terminals:
                     if net in ("VSS", "VDD") and what == "diff":
@@ -233,8 +239,7 @@ class Strip:
         length = devices[0].length
         assert all(device.length == length for device in devices)
         net = devices[0].gates[0]
-        p_width = max(device.width for device in devices if device.kind == "p")
-        box(self.cell, "poly", x - length / 2, N_BOTTOM, x + length / 2, self.p_top - p_width)
+        box(self.cell, "poly", x - length / 2, self.n_top, x + length / 2, self.p_bottom)
         track = self.track_y[net]
         poly_contact(self.cell, x, track)
         via_stack(self.cell, x, track, metal2=False)
@@ -242,10 +247,16 @@ class Strip:
         self.track_x[net] = (min(low, x), max(high, x))
 
     def draw_tracks(self):
-        for net in self.local_nets:
-            low, high = self.track_x[net]
-            y = self.track_y[net]
-            box(self.cell, "met1", low - 0.2, y - TRACK_WIDTH / 2, high + 0.2, y + TRACK_WIDTH / 2)
+        """Draw the channel's tracks, failing where two nets of one row come too close."""
+        for row in self.rows:
+            spans = sorted((0.2 if net in self.left_ports else self.track_x[net][0], self.track_x[net][1], net)
+                           for net in row)
+            for (_, high, net), (low, _, other) in zip(spans, spans[1:]):
+                if low - high < 0.6:
+                    raise ValueError(f"tracks {net} and {other} of {self.name} overlap")
+            for low, high, net in spans:
+                y = self.track_y[net]
+                box(self.cell, "met1", low - 0.2, y - TRACK_WIDTH / 2, high + 0.2, y + TRACK_WIDTH / 2)
 
     def draw_bands(self):
         cell, width, end = self.cell, self.width, self.width - self.band_margin
@@ -291,12 +302,17 @@ def bitcell():
         slot(nfet("XNQB", 0.42, 0.15, ["Q"], ["QB", "VSS"]), pfet("XPQB", 0.42, 0.15, ["Q"], ["QB", "VVDD"])),
         slot(nfet("XAQB", 0.42, 0.15, ["WWL"], ["QB", "WBLX"])),
     ]
-    return Strip("bitcell", slots, ["QB", "Q"], bitlines=["WBL", "WBLX", "RBL"])
+    return Strip("bitcell", slots, [["QB"], ["Q"]], bitlines=["WBL", "WBLX", "RBL"])
 
 
 def driver():
     """The WWL driver and header, inputs at the left and the final stage next to the cells."""
     slots = [
+        slot(pfet("XRIP", 0.84, 0.35, ["HEADER_B"], ["VDD", "header_off"], lvt=True)),
+        slot(nfet("XRIN", 1.0, 0.15, ["HEADER_B"], ["VSS", "header_off"], lvt=True)),
+        slot(pfet("XHDR", 4.0, 0.15, ["header_off"], ["VDD", "VVDD"])),
+        slot(nfet("XWIN", 1.0, 0.15, ["RWL_B"], ["VSS", "RWL"]),
+             pfet("XWIP", 2.0, 0.15, ["RWL_B"], ["VDD", "RWL"])),
         slot(pfet("XEIP", 2.5, 0.35, ["EN_B"], ["VDD", "en"], lvt=True)),
         slot(nfet("XEIN", 1.5, 0.15, ["EN_B"], ["VSS", "en"], lvt=True)),
         slot(pfet("XFIP", 2.5, 0.35, ["FLOAT_B"], ["VDD", "float_row"], lvt=True)),
@@ -326,20 +342,23 @@ def driver():
         slot(pfet("XBP2", 4.0, 0.35, ["float_row", "en"], ["VDD", None, "N1_GATE"], lvt=True)),
         slot(nfet("XBN1", 1.0, 0.15, ["en"], ["VSS", "N1_GATE"], lvt=True)),
         slot(nfet("XBN2", 0.42, 0.15, ["float_row"], ["VSS", "N1_GATE"], lvt=True)),
-        slot(pfet("XRIP", 0.84, 0.35, ["HEADER_B"], ["VDD", "header_off"], lvt=True)),
-        slot(nfet("XRIN", 1.0, 0.15, ["HEADER_B"], ["VSS", "header_off"], lvt=True)),
-        slot(pfet("XHDR", 4.0, 0.15, ["header_off"], ["VDD", "VVDD"])),
-        slot(nfet("XWIN", 1.0, 0.15, ["RWL_B"], ["VSS", "RWL"]),
-             pfet("XWIP", 2.0, 0.15, ["RWL_B"], ["VDD", "RWL"])),
         slot(pfet("XTIE", 0.42, 0.15, ["tie_b"], ["P1_GATE", "WWL"])),
         slot(nfet("XCW", 1.0, 0.5, ["WWL"], ["VSS", "VSS"])),
         slot(nfet("XN1", 2.5, 0.15, ["N1_GATE", "N1_GATE"], ["VSS", "WWL", "VSS"], tight=True)),
         slot(pfet("XP1", 4.0, 0.15, ["P1_GATE", "P1_GATE"], ["VDD", "WWL", "VDD"], tight=True)),
     ]
-    local = ["EN_B", "FLOAT_B", "HEADER_B", "RWL_B", "en", "float_row", "float_b_buf", "predrive", "late1",
-             "late2", "late_b", "late", "P1_GATE", "kick_b", "tie_b", "N1_GATE", "header_off"]
-    return Strip("wwl_driver", slots, local, right_margin=DRIVER_STRAP, band_margin=DRIVER_STRAP,
-                 tap_inset=0.3, left_margin=0.3)
+    rows = [
+        ["header_off", "float_b_buf", "late_b", "N1_GATE"],
+        ["RWL_B", "late1", "kick_b"],
+        ["EN_B", "late2"],
+        ["FLOAT_B", "late"],
+        ["en"],
+        ["float_row"],
+        ["HEADER_B", "predrive", "tie_b"],
+        ["P1_GATE"],
+    ]
+    return Strip("wwl_driver", slots, rows, left_ports=PORTS_LEFT, right_margin=DRIVER_STRAP,
+                 band_margin=DRIVER_STRAP, tap_inset=0.3, left_margin=0.3)
 
 
 def label(cell, text, layer, x, y):
@@ -384,12 +403,9 @@ def boost_row():
             box(top, "met2", column - 0.07, 0, column + 0.07, cell.top)
             label(top, f"{net}{bit}", "met2", column, 0)
 
-    # bring the driver inputs to the left edge
+    # label the driver inputs at the left edge
     for net in PORTS_LEFT:
-        low, high = drive.track_x[net]
-        y = drive.track_y[net]
-        box(top, "met1", 0, y - TRACK_WIDTH / 2, low, y + TRACK_WIDTH / 2)
-        label(top, net, "met1", 0, y)
+        label(top, net, "met1", 0, drive.track_y[net])
 
     # strap VDD from the driver's rail down to the cells' rail
     strap = snap(drive.width - DRIVER_STRAP / 2)
