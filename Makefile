@@ -29,7 +29,7 @@ test: deps
 	@echo "test: measurement and model tests"
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@set -e; for config in $(CONFIGS); do \
 	  echo "signoff: $$config"; \
 	  signoff run $$config -j $(CORES); \
