@@ -1,5 +1,6 @@
 """Boosted write row layout"""
 
+import math
 import os
 import sys
 
@@ -306,7 +307,10 @@ def bitcell():
 
 
 def driver():
-    """The WWL driver and header, inputs at the left and the final stage next to the cells."""
+    """The WWL driver and header, inputs at the left and the final stage next to the cells.
+
+    A series pair is drawn as one stack on a shared diffusion and named after its rail-side device.
+    """
     slots = [
         slot(pfet("XRIP", 0.84, 0.35, ["HEADER_B"], ["VDD", "header_off"], lvt=True)),
         slot(nfet("XRIN", 1.0, 0.15, ["HEADER_B"], ["VSS", "header_off"], lvt=True)),
@@ -382,7 +386,7 @@ def boost_row():
             top.add(gdstk.Reference(cell.cell, (snap(start + bit * cell.width), 0)))
         else:
             top.add(gdstk.Reference(cell.cell, (snap(start + (bit + 1) * cell.width), 0),
-                                    rotation=3.141592653589793, x_reflection=True))
+                                    rotation=math.pi, x_reflection=True))
 
     # tie the substrate to the VSS rail
     box(top, "psdm", 0, 0, right, 0.655)
