@@ -5,14 +5,19 @@ CORES ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_OUT := build/signoff/ustboost.sim.boost
 
-.PHONY: all deps sim check test signoff codes latch crossings clean
+.PHONY: all deps layout sim check test signoff codes latch crossings clean
 
 all: check
 
 # Python packages that the project imports
 deps:
 	@echo "deps: installing Python packages"
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib gdstk
+
+# drawn core and its picture
+layout: deps
+	$(PYTHON) layout/boost_row.py build/gds/boost_row.gds
+	klayout -zz -r layout/plot_boost_row.py
 
 # one boosted write at the typical corner, with a plot
 sim: deps
@@ -24,7 +29,7 @@ test: deps
 	@echo "test: measurement and model tests"
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@set -e; for config in $(CONFIGS); do \
 	  echo "signoff: $$config"; \
 	  signoff run $$config -j $(CORES); \
