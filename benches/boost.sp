@@ -28,8 +28,8 @@ Vdodd dodd_in 0 pwl(0 {vdd} {t0+period+th} {vdd} {t0+period+th+tr} 0)
 .save v(vdd) i(Vdd) v(clk) v(we) v(re) v(boost_en) v(sic_en)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
 + v(xdut.wwl) v(xdut.float) v(xdut.t2_done) v(xdut.vvdd)
-+ v(xdut.xrow.xdrv.p1_gate) v(xdut.xrow.xdrv.n1_gate)
-+ v(xdut.xrow.x0.q) v(xdut.xrow.x0.qb) v(xdut.xrow.x1.q) v(xdut.xrow.x1.qb) v(xdut.xrow.x2.q) v(xdut.xrow.x2.qb) v(xdut.xrow.x3.q) v(xdut.xrow.x3.qb) v(xdut.xrow.x4.q) v(xdut.xrow.x4.qb) v(xdut.xrow.x5.q) v(xdut.xrow.x5.qb) v(xdut.xrow.x6.q) v(xdut.xrow.x6.qb) v(xdut.xrow.x7.q) v(xdut.xrow.x7.qb) v(xdut.xrow.x8.q) v(xdut.xrow.x8.qb) v(xdut.xrow.x9.q) v(xdut.xrow.x9.qb) v(xdut.xrow.x10.q) v(xdut.xrow.x10.qb) v(xdut.xrow.x11.q) v(xdut.xrow.x11.qb) v(xdut.xrow.x12.q) v(xdut.xrow.x12.qb) v(xdut.xrow.x13.q) v(xdut.xrow.x13.qb) v(xdut.xrow.x14.q) v(xdut.xrow.x14.qb) v(xdut.xrow.x15.q) v(xdut.xrow.x15.qb)
++ v(xdut.xrow.p1_gate) v(xdut.xrow.n1_gate)
++ v(xdut.xrow.q0) v(xdut.xrow.qb0) v(xdut.xrow.q1) v(xdut.xrow.qb1) v(xdut.xrow.q2) v(xdut.xrow.qb2) v(xdut.xrow.q3) v(xdut.xrow.qb3) v(xdut.xrow.q4) v(xdut.xrow.qb4) v(xdut.xrow.q5) v(xdut.xrow.qb5) v(xdut.xrow.q6) v(xdut.xrow.qb6) v(xdut.xrow.q7) v(xdut.xrow.qb7) v(xdut.xrow.q8) v(xdut.xrow.qb8) v(xdut.xrow.q9) v(xdut.xrow.qb9) v(xdut.xrow.q10) v(xdut.xrow.qb10) v(xdut.xrow.q11) v(xdut.xrow.qb11) v(xdut.xrow.q12) v(xdut.xrow.qb12) v(xdut.xrow.q13) v(xdut.xrow.qb13) v(xdut.xrow.q14) v(xdut.xrow.qb14) v(xdut.xrow.q15) v(xdut.xrow.qb15)
 + v(xdut.wbl0) v(xdut.wblx0) v(xdut.wbl1) v(xdut.wblx1) v(xdut.wbl2) v(xdut.wblx2) v(xdut.wbl3) v(xdut.wblx3) v(xdut.wbl4) v(xdut.wblx4) v(xdut.wbl5) v(xdut.wblx5) v(xdut.wbl6) v(xdut.wblx6) v(xdut.wbl7) v(xdut.wblx7) v(xdut.wbl8) v(xdut.wblx8) v(xdut.wbl9) v(xdut.wblx9) v(xdut.wbl10) v(xdut.wblx10) v(xdut.wbl11) v(xdut.wblx11) v(xdut.wbl12) v(xdut.wblx12) v(xdut.wbl13) v(xdut.wblx13) v(xdut.wbl14) v(xdut.wblx14) v(xdut.wbl15) v(xdut.wblx15)
 * 10 ps steps, because the WWL peak is a 50 ps kick when N1 turns on
 .tran 10p {t0+4*period+1.2n}
@@ -42,70 +42,70 @@ let wwl = v(xdut.wwl)
 let float = v(xdut.float)
 let t2_done = v(xdut.t2_done)
 let vvdd = v(xdut.vvdd)
-let pg = v(xdut.xrow.xdrv.p1_gate)
-let ng = v(xdut.xrow.xdrv.n1_gate)
-let c0 = v(xdut.xrow.x0.q)
-let cb0 = v(xdut.xrow.x0.qb)
+let pg = v(xdut.xrow.p1_gate)
+let ng = v(xdut.xrow.n1_gate)
+let c0 = v(xdut.xrow.q0)
+let cb0 = v(xdut.xrow.qb0)
 let wbl0 = v(xdut.wbl0)
 let wblx0 = v(xdut.wblx0)
-let c1 = v(xdut.xrow.x1.q)
-let cb1 = v(xdut.xrow.x1.qb)
+let c1 = v(xdut.xrow.q1)
+let cb1 = v(xdut.xrow.qb1)
 let wbl1 = v(xdut.wbl1)
 let wblx1 = v(xdut.wblx1)
-let c2 = v(xdut.xrow.x2.q)
-let cb2 = v(xdut.xrow.x2.qb)
+let c2 = v(xdut.xrow.q2)
+let cb2 = v(xdut.xrow.qb2)
 let wbl2 = v(xdut.wbl2)
 let wblx2 = v(xdut.wblx2)
-let c3 = v(xdut.xrow.x3.q)
-let cb3 = v(xdut.xrow.x3.qb)
+let c3 = v(xdut.xrow.q3)
+let cb3 = v(xdut.xrow.qb3)
 let wbl3 = v(xdut.wbl3)
 let wblx3 = v(xdut.wblx3)
-let c4 = v(xdut.xrow.x4.q)
-let cb4 = v(xdut.xrow.x4.qb)
+let c4 = v(xdut.xrow.q4)
+let cb4 = v(xdut.xrow.qb4)
 let wbl4 = v(xdut.wbl4)
 let wblx4 = v(xdut.wblx4)
-let c5 = v(xdut.xrow.x5.q)
-let cb5 = v(xdut.xrow.x5.qb)
+let c5 = v(xdut.xrow.q5)
+let cb5 = v(xdut.xrow.qb5)
 let wbl5 = v(xdut.wbl5)
 let wblx5 = v(xdut.wblx5)
-let c6 = v(xdut.xrow.x6.q)
-let cb6 = v(xdut.xrow.x6.qb)
+let c6 = v(xdut.xrow.q6)
+let cb6 = v(xdut.xrow.qb6)
 let wbl6 = v(xdut.wbl6)
 let wblx6 = v(xdut.wblx6)
-let c7 = v(xdut.xrow.x7.q)
-let cb7 = v(xdut.xrow.x7.qb)
+let c7 = v(xdut.xrow.q7)
+let cb7 = v(xdut.xrow.qb7)
 let wbl7 = v(xdut.wbl7)
 let wblx7 = v(xdut.wblx7)
-let c8 = v(xdut.xrow.x8.q)
-let cb8 = v(xdut.xrow.x8.qb)
+let c8 = v(xdut.xrow.q8)
+let cb8 = v(xdut.xrow.qb8)
 let wbl8 = v(xdut.wbl8)
 let wblx8 = v(xdut.wblx8)
-let c9 = v(xdut.xrow.x9.q)
-let cb9 = v(xdut.xrow.x9.qb)
+let c9 = v(xdut.xrow.q9)
+let cb9 = v(xdut.xrow.qb9)
 let wbl9 = v(xdut.wbl9)
 let wblx9 = v(xdut.wblx9)
-let c10 = v(xdut.xrow.x10.q)
-let cb10 = v(xdut.xrow.x10.qb)
+let c10 = v(xdut.xrow.q10)
+let cb10 = v(xdut.xrow.qb10)
 let wbl10 = v(xdut.wbl10)
 let wblx10 = v(xdut.wblx10)
-let c11 = v(xdut.xrow.x11.q)
-let cb11 = v(xdut.xrow.x11.qb)
+let c11 = v(xdut.xrow.q11)
+let cb11 = v(xdut.xrow.qb11)
 let wbl11 = v(xdut.wbl11)
 let wblx11 = v(xdut.wblx11)
-let c12 = v(xdut.xrow.x12.q)
-let cb12 = v(xdut.xrow.x12.qb)
+let c12 = v(xdut.xrow.q12)
+let cb12 = v(xdut.xrow.qb12)
 let wbl12 = v(xdut.wbl12)
 let wblx12 = v(xdut.wblx12)
-let c13 = v(xdut.xrow.x13.q)
-let cb13 = v(xdut.xrow.x13.qb)
+let c13 = v(xdut.xrow.q13)
+let cb13 = v(xdut.xrow.qb13)
 let wbl13 = v(xdut.wbl13)
 let wblx13 = v(xdut.wblx13)
-let c14 = v(xdut.xrow.x14.q)
-let cb14 = v(xdut.xrow.x14.qb)
+let c14 = v(xdut.xrow.q14)
+let cb14 = v(xdut.xrow.qb14)
 let wbl14 = v(xdut.wbl14)
 let wblx14 = v(xdut.wblx14)
-let c15 = v(xdut.xrow.x15.q)
-let cb15 = v(xdut.xrow.x15.qb)
+let c15 = v(xdut.xrow.q15)
+let cb15 = v(xdut.xrow.qb15)
 let wbl15 = v(xdut.wbl15)
 let wblx15 = v(xdut.wblx15)
 set wr_singlescale

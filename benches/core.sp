@@ -150,22 +150,22 @@ Cwbl15 wbl15 0 5f
 Cwblx15 wblx15 0 5f
 
 * start at 0x5555
-.ic v(xrow.x0.q)={vdd} v(xrow.x0.qb)={0}
-.ic v(xrow.x1.q)={0} v(xrow.x1.qb)={vdd}
-.ic v(xrow.x2.q)={vdd} v(xrow.x2.qb)={0}
-.ic v(xrow.x3.q)={0} v(xrow.x3.qb)={vdd}
-.ic v(xrow.x4.q)={vdd} v(xrow.x4.qb)={0}
-.ic v(xrow.x5.q)={0} v(xrow.x5.qb)={vdd}
-.ic v(xrow.x6.q)={vdd} v(xrow.x6.qb)={0}
-.ic v(xrow.x7.q)={0} v(xrow.x7.qb)={vdd}
-.ic v(xrow.x8.q)={vdd} v(xrow.x8.qb)={0}
-.ic v(xrow.x9.q)={0} v(xrow.x9.qb)={vdd}
-.ic v(xrow.x10.q)={vdd} v(xrow.x10.qb)={0}
-.ic v(xrow.x11.q)={0} v(xrow.x11.qb)={vdd}
-.ic v(xrow.x12.q)={vdd} v(xrow.x12.qb)={0}
-.ic v(xrow.x13.q)={0} v(xrow.x13.qb)={vdd}
-.ic v(xrow.x14.q)={vdd} v(xrow.x14.qb)={0}
-.ic v(xrow.x15.q)={0} v(xrow.x15.qb)={vdd}
+.ic v(xrow.q0)={vdd} v(xrow.qb0)={0}
+.ic v(xrow.q1)={0} v(xrow.qb1)={vdd}
+.ic v(xrow.q2)={vdd} v(xrow.qb2)={0}
+.ic v(xrow.q3)={0} v(xrow.qb3)={vdd}
+.ic v(xrow.q4)={vdd} v(xrow.qb4)={0}
+.ic v(xrow.q5)={0} v(xrow.qb5)={vdd}
+.ic v(xrow.q6)={vdd} v(xrow.qb6)={0}
+.ic v(xrow.q7)={0} v(xrow.qb7)={vdd}
+.ic v(xrow.q8)={vdd} v(xrow.qb8)={0}
+.ic v(xrow.q9)={0} v(xrow.qb9)={vdd}
+.ic v(xrow.q10)={vdd} v(xrow.qb10)={0}
+.ic v(xrow.q11)={0} v(xrow.qb11)={vdd}
+.ic v(xrow.q12)={vdd} v(xrow.qb12)={0}
+.ic v(xrow.q13)={0} v(xrow.qb13)={vdd}
+.ic v(xrow.q14)={vdd} v(xrow.qb14)={0}
+.ic v(xrow.q15)={0} v(xrow.qb15)={vdd}
 
 .save v(vdd) v(wwl) v(float) v(wblx0)
 .option trtol=1

@@ -24,19 +24,19 @@ XPRECHARGE14 rbl14 pch_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436
 XPRECHARGE15 rbl15 pch_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * start at 0x5555
-.ic v(xdut.xrow.x0.q)={vdd} v(xdut.xrow.x0.qb)={0}
-.ic v(xdut.xrow.x1.q)={0} v(xdut.xrow.x1.qb)={vdd}
-.ic v(xdut.xrow.x2.q)={vdd} v(xdut.xrow.x2.qb)={0}
-.ic v(xdut.xrow.x3.q)={0} v(xdut.xrow.x3.qb)={vdd}
-.ic v(xdut.xrow.x4.q)={vdd} v(xdut.xrow.x4.qb)={0}
-.ic v(xdut.xrow.x5.q)={0} v(xdut.xrow.x5.qb)={vdd}
-.ic v(xdut.xrow.x6.q)={vdd} v(xdut.xrow.x6.qb)={0}
-.ic v(xdut.xrow.x7.q)={0} v(xdut.xrow.x7.qb)={vdd}
-.ic v(xdut.xrow.x8.q)={vdd} v(xdut.xrow.x8.qb)={0}
-.ic v(xdut.xrow.x9.q)={0} v(xdut.xrow.x9.qb)={vdd}
-.ic v(xdut.xrow.x10.q)={vdd} v(xdut.xrow.x10.qb)={0}
-.ic v(xdut.xrow.x11.q)={0} v(xdut.xrow.x11.qb)={vdd}
-.ic v(xdut.xrow.x12.q)={vdd} v(xdut.xrow.x12.qb)={0}
-.ic v(xdut.xrow.x13.q)={0} v(xdut.xrow.x13.qb)={vdd}
-.ic v(xdut.xrow.x14.q)={vdd} v(xdut.xrow.x14.qb)={0}
-.ic v(xdut.xrow.x15.q)={0} v(xdut.xrow.x15.qb)={vdd}
+.ic v(xdut.xrow.q0)={vdd} v(xdut.xrow.qb0)={0}
+.ic v(xdut.xrow.q1)={0} v(xdut.xrow.qb1)={vdd}
+.ic v(xdut.xrow.q2)={vdd} v(xdut.xrow.qb2)={0}
+.ic v(xdut.xrow.q3)={0} v(xdut.xrow.qb3)={vdd}
+.ic v(xdut.xrow.q4)={vdd} v(xdut.xrow.qb4)={0}
+.ic v(xdut.xrow.q5)={0} v(xdut.xrow.qb5)={vdd}
+.ic v(xdut.xrow.q6)={vdd} v(xdut.xrow.qb6)={0}
+.ic v(xdut.xrow.q7)={0} v(xdut.xrow.qb7)={vdd}
+.ic v(xdut.xrow.q8)={vdd} v(xdut.xrow.qb8)={0}
+.ic v(xdut.xrow.q9)={0} v(xdut.xrow.qb9)={vdd}
+.ic v(xdut.xrow.q10)={vdd} v(xdut.xrow.qb10)={0}
+.ic v(xdut.xrow.q11)={0} v(xdut.xrow.qb11)={vdd}
+.ic v(xdut.xrow.q12)={vdd} v(xdut.xrow.qb12)={0}
+.ic v(xdut.xrow.q13)={0} v(xdut.xrow.qb13)={vdd}
+.ic v(xdut.xrow.q14)={vdd} v(xdut.xrow.qb14)={0}
+.ic v(xdut.xrow.q15)={0} v(xdut.xrow.qb15)={vdd}

@@ -1,5 +1,5 @@
 * 8T bitcell
-.subckt bitcell WWL WBL WBLX RWL RBL VVDD VDD VSS
+.subckt bitcell WWL WBL WBLX RWL RBL Q QB VVDD VDD VSS
 
 * storage inverters
 XPQ Q QB VVDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.2184 as=0.2184 pd=1.88 ps=1.88

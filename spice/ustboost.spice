@@ -56,9 +56,6 @@ Xcolumn14 WBL14 WBLX14 RBL14 VDD VSS column_load
 Xcolumn15 WBL15 WBLX15 RBL15 VDD VSS column_load
 
 * wire estimates
-Cwwl WWL VSS 6f $ remove once boost_row is extracted
-Crwl RWL VSS 6f $ remove once boost_row is extracted
-Cvvdd VVDD VSS 6f $ remove once boost_row is extracted
 Cwwl_en WWL_EN VSS 8f $ 16 rows
 Cen_b EN_B VSS 2f $ select to driver
 Cfloat_b FLOAT_B VSS 2f $ select to driver

@@ -1,5 +1,5 @@
 * WWL driver and header
-.subckt wwl_driver EN_B FLOAT_B HEADER_B RWL_B WWL RWL VVDD VDD VSS
+.subckt wwl_driver EN_B FLOAT_B HEADER_B RWL_B WWL RWL VVDD P1_GATE N1_GATE VDD VSS
 
 * row enable inverter
 XEIP en EN_B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=1.3 as=1.3 pd=6.04 ps=6.04
