@@ -98,7 +98,8 @@ def overshoot_pct(table, cycle, vdd, end_name, end_direction):
     start, stop = boost_window(table, cycle, vdd, end_name, end_direction)
     plateau = peak(time, wwl, start, stop)
     top = peak(time, wwl, cycle["edge"], cycle["end"])
-    glitch = peak(time, wwl, stop, cycle["end"]) - value_at(time, wwl, stop)
+    at_stop = value_at(time, wwl, stop)
+    glitch = max(peak(time, wwl, stop, cycle["end"]), at_stop) - at_stop
     return 100.0 * (plateau - vdd) / vdd, top, 100.0 * glitch / vdd
 
 
