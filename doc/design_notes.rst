@@ -79,18 +79,16 @@ fingers of 2.5 um.
 Bench time-outs in CI
 ---------------------
 
-The first CI run of the slice failed, although the same ``signoff run`` had passed with the faster
-ngspice build used for the design runs. The decks did not set ``num_threads``, so every ngspice
-run opened as many threads as the machine has cores while eight runs shared them, and CI runs the
-stock ngspice build, which is about three times slower. ``rw`` took more than its 5-minute
-time-out and the rows had no values. Each deck now sets ``num_threads=1``, and the step limit of
-each bench follows what it measures. ``rw``, ``mc`` and ``codes`` take 50 ps steps with
-``trtol=1``, ``droop`` 20 ps and ``boost`` 10 ps. At tt and 1.50 V (``rw``) the 50 ps step gave
-21.9% of overshoot against 22.4% at 5 ps, because the peak is a 50 ps kick when N1 turns on, so
-``boost``, which holds the overshoot and peak rows, keeps 10 ps (22.3%). ``boost`` now runs on the
-write path alone, as ``mc`` does, with the gates of the 16 RBL precharge devices on PCH_N, and the
-Q pins of ``rw`` are loaded by 5 fF each instead of a buffer. The bench minutes are measured with
-the stock build.
+The first CI run of the slice failed on time-outs. The decks did not set ``num_threads``, so every
+ngspice run opened as many threads as the machine has cores while eight runs shared them, and
+``rw`` took more than its 5-minute time-out and the rows had no values. Each deck now sets
+``num_threads=1``, and the step limit of each bench follows what it measures. ``rw``, ``mc`` and
+``codes`` take 50 ps steps with ``trtol=1``, and ``droop`` 20 ps. At tt and 1.50 V (``rw``) the
+50 ps step gave 21.9% of overshoot against 22.4% at 5 ps, because the whole-cycle peak was then a
+50 ps glitch when N1 turns on, so ``boost`` kept 10 ps until the overshoot became the plateau
+before the restore (see the review of the first slice in the design review). ``boost`` runs on
+the write path alone, as ``mc`` does, and the Q pins of ``rw`` are loaded by 5 fF each instead of
+a buffer.
 
 Read data lost at the falling edge
 ----------------------------------
