@@ -25,6 +25,10 @@ Vdodd dodd_in 0 pwl(0 {vdd} {t0+period+th} {vdd} {t0+period+th+tr} 0)
 .include benches/inputs.inc
 .include benches/write_path.inc
 
+* idle state, with the input levels at the start
+.param idle_we={vdd} idle_sel={vdd} idle_even=0 idle_odd={vdd}
+.include benches/idle_write_path.inc
+
 .save v(vdd) i(Vdd) v(clk) v(we) v(re) v(boost_en) v(sic_en)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
 + v(xdut.wwl) v(xdut.float) v(xdut.t2_done) v(xdut.vvdd)
@@ -37,6 +41,7 @@ Vdodd dodd_in 0 pwl(0 {vdd} {t0+period+th} {vdd} {t0+period+th+tr} 0)
 .control
 set num_threads=1
 run
+rusage all
 let idd = -i(Vdd)
 let wwl = v(xdut.wwl)
 let float = v(xdut.float)

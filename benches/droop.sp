@@ -167,12 +167,17 @@ Cwblx15 wblx15 0 5f
 .ic v(xrow.x14.q)={vdd} v(xrow.x14.qb)={0}
 .ic v(xrow.x15.q)={0} v(xrow.x15.qb)={vdd}
 
+* idle state, with the input levels at the start
+.param idle_sel={vdd} idle_even=0 idle_odd={vdd}
+.include benches/idle_row.inc
+
 .save v(vdd) v(wwl) v(float) v(wblx0)
 .tran 20p {t_bitline+t_hold+2n}
 
 .control
 set num_threads=1
 run
+rusage all
 let wbl_data = v(wblx0)
 set wr_singlescale
 set wr_vecnames

@@ -32,6 +32,11 @@ Vdodd dodd_in 0 pwl(0 {early} {tc} {early} {tc+tr} {late})
 
 .include benches/inputs.inc
 .include benches/write_path.inc
+
+* idle state, with the input levels at the start
+.param idle_we={early} idle_sel={early} idle_even={late} idle_odd={early}
+.include benches/idle_write_path.inc
+
 .include benches/one_write.inc
 
 .end

@@ -24,6 +24,11 @@ Vdodd dodd_in 0 {vdd}
 
 .include benches/inputs.inc
 .include benches/write_path.inc
+
+* idle state, with the input levels at the start
+.param idle_we={vdd} idle_sel={vdd} idle_even=0 idle_odd={vdd}
+.include benches/idle_write_path.inc
+
 .include benches/one_write.inc
 
 .end

@@ -11,6 +11,7 @@
 .control
 set num_threads=1
 run
+rusage all
 let idd = -i(Vdd)
 let wwl = v(xdut.wwl)
 let float = v(xdut.float)

@@ -30,6 +30,10 @@ Vdodd dodd_in 0 pwl(0 {vdd} {t0+th} {vdd} {t0+th+tr} 0 {t0+period+th} 0 {t0+peri
 * start at 0x5555
 .include benches/start_5555.inc
 
+* idle state, with the input levels at the start
+.param idle_we={vdd} idle_sel={vdd} idle_even=0 idle_odd={vdd}
+.include benches/idle_slice.inc
+
 .save v(vdd) i(Vdd) v(clk) v(we) v(re) v(boost_en) v(sic_en)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
@@ -41,6 +45,7 @@ Vdodd dodd_in 0 pwl(0 {vdd} {t0+th} {vdd} {t0+th+tr} 0 {t0+period+th} 0 {t0+peri
 .control
 set num_threads=1
 run
+rusage all
 let idd = -i(Vdd)
 let wwl = v(xdut.xslice.wwl)
 let float = v(xdut.xslice.float)
