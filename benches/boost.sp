@@ -35,8 +35,10 @@ Vdodd dodd_in 0 pwl(0 {vdd} {t0+period+th} {vdd} {t0+period+th+tr} 0)
 + v(xdut.xrow.xdrv.p1_gate) v(xdut.xrow.xdrv.n1_gate)
 + v(xdut.xrow.x0.q) v(xdut.xrow.x0.qb) v(xdut.xrow.x1.q) v(xdut.xrow.x1.qb) v(xdut.xrow.x2.q) v(xdut.xrow.x2.qb) v(xdut.xrow.x3.q) v(xdut.xrow.x3.qb) v(xdut.xrow.x4.q) v(xdut.xrow.x4.qb) v(xdut.xrow.x5.q) v(xdut.xrow.x5.qb) v(xdut.xrow.x6.q) v(xdut.xrow.x6.qb) v(xdut.xrow.x7.q) v(xdut.xrow.x7.qb) v(xdut.xrow.x8.q) v(xdut.xrow.x8.qb) v(xdut.xrow.x9.q) v(xdut.xrow.x9.qb) v(xdut.xrow.x10.q) v(xdut.xrow.x10.qb) v(xdut.xrow.x11.q) v(xdut.xrow.x11.qb) v(xdut.xrow.x12.q) v(xdut.xrow.x12.qb) v(xdut.xrow.x13.q) v(xdut.xrow.x13.qb) v(xdut.xrow.x14.q) v(xdut.xrow.x14.qb) v(xdut.xrow.x15.q) v(xdut.xrow.x15.qb)
 + v(xdut.wbl0) v(xdut.wblx0) v(xdut.wbl1) v(xdut.wblx1) v(xdut.wbl2) v(xdut.wblx2) v(xdut.wbl3) v(xdut.wblx3) v(xdut.wbl4) v(xdut.wblx4) v(xdut.wbl5) v(xdut.wblx5) v(xdut.wbl6) v(xdut.wblx6) v(xdut.wbl7) v(xdut.wblx7) v(xdut.wbl8) v(xdut.wblx8) v(xdut.wbl9) v(xdut.wblx9) v(xdut.wbl10) v(xdut.wblx10) v(xdut.wbl11) v(xdut.wblx11) v(xdut.wbl12) v(xdut.wblx12) v(xdut.wbl13) v(xdut.wblx13) v(xdut.wbl14) v(xdut.wblx14) v(xdut.wbl15) v(xdut.wblx15)
-* 10 ps steps, because the WWL peak is a 50 ps kick when N1 turns on
-.tran 10p {t0+4*period+1.2n}
+* 20 ps steps with a tight truncation limit, the coarsest that keeps the write time within 5 ps
+* and the WWL peak and plateau within 0.1% of VDD of a 10 ps run
+.option trtol=1
+.tran 20p {t0+4*period+1.2n}
 
 .control
 set num_threads=1
