@@ -17,6 +17,15 @@
 .nodeset v(xdut.xslice.xcontrol.plain_term_b)={vdd} v(xdut.xslice.bl_en)=0 v(xdut.xslice.xcontrol.bl_off)={vdd} v(xdut.xslice.xcontrol.pre_b)=0 v(xdut.xslice.pre)={vdd}
 .nodeset v(xdut.xslice.xcontrol.pch_b)={vdd} v(xdut.pch_n)=0 v(xdut.xslice.xcontrol.rwl_b)={vdd} v(xdut.rwl_en)=0 v(xdut.rwl_enb)={vdd}
 
+* Gate stacks of the control
+* Without them Newton's first pass fails at ss_cold, 1.20 V, and gmin stepping takes over.
+.nodeset v(xdut.xslice.xcontrol.armed_sp)={vdd} v(xdut.xslice.xcontrol.boostterm_sp)={vdd} v(xdut.xslice.xcontrol.pchn_s1)={vdd} v(xdut.xslice.xcontrol.plainterm_sp)={vdd} v(xdut.xslice.xcontrol.runx_sp)={vdd} v(xdut.xslice.xcontrol.wwlx_sp)={vdd}
+.nodeset v(xdut.xslice.xcontrol.armed_sa)=0 v(xdut.xslice.xcontrol.bl_s1)=0 v(xdut.xslice.xcontrol.boostenn_s1)=0 v(xdut.xslice.xcontrol.boostenn_s2)=0 v(xdut.xslice.xcontrol.boostn_s1)=0 v(xdut.xslice.xcontrol.boostterm_sn)=0
+.nodeset v(xdut.xslice.xcontrol.floatn_s1)=0 v(xdut.xslice.xcontrol.floatn_s2)=0 v(xdut.xslice.xcontrol.floatn_s3)=0 v(xdut.xslice.xcontrol.gon_s1)=0 v(xdut.xslice.xcontrol.hdrn_s1)=0 v(xdut.xslice.xcontrol.hdrn_s2)=0
+.nodeset v(xdut.xslice.xcontrol.hdrn_s3)=0 v(xdut.xslice.xcontrol.hold_s1)=0 v(xdut.xslice.xcontrol.plainterm_s1)=0 v(xdut.xslice.xcontrol.plainterm_s2)=0 v(xdut.xslice.xcontrol.plainterm_s3)=0 v(xdut.xslice.xcontrol.pren_s1)=0
+.nodeset v(xdut.xslice.xcontrol.pren_s2)=0 v(xdut.xslice.xcontrol.runq_s1)=0 v(xdut.xslice.xcontrol.runqb_s1)=0 v(xdut.xslice.xcontrol.runx_s1)=0 v(xdut.xslice.xcontrol.rwln_s1)=0 v(xdut.xslice.xcontrol.rwln_s2)=0
+.nodeset v(xdut.xslice.xcontrol.set_s1)=0 v(xdut.xslice.xcontrol.wwlx_s1)=0 v(xdut.xslice.xcontrol.wwlx_sg)=0
+
 * SEL latch, open while HOLD is low
 .nodeset v(xdut.xslice.xselect.holdb)={vdd} v(xdut.xslice.xselect.selb)={vdd-idle_sel} v(xdut.xslice.xselect.sel_q)={idle_sel}
 

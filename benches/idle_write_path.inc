@@ -17,6 +17,15 @@
 .nodeset v(xdut.xcontrol.plain_term_b)={vdd} v(xdut.bl_en)=0 v(xdut.xcontrol.bl_off)={vdd} v(xdut.xcontrol.pre_b)=0 v(xdut.pre)={vdd}
 .nodeset v(xdut.xcontrol.pch_b)={vdd} v(pch_n)=0 v(xdut.xcontrol.rwl_b)={vdd} v(rwl_en)=0 v(rwl_enb)={vdd}
 
+* Gate stacks of the control
+* Without them Newton's first pass fails at ss_cold, 1.20 V, and gmin stepping takes over.
+.nodeset v(xdut.xcontrol.armed_sp)={vdd} v(xdut.xcontrol.boostterm_sp)={vdd} v(xdut.xcontrol.pchn_s1)={vdd} v(xdut.xcontrol.plainterm_sp)={vdd} v(xdut.xcontrol.runx_sp)={vdd} v(xdut.xcontrol.wwlx_sp)={vdd}
+.nodeset v(xdut.xcontrol.armed_sa)=0 v(xdut.xcontrol.bl_s1)=0 v(xdut.xcontrol.boostenn_s1)=0 v(xdut.xcontrol.boostenn_s2)=0 v(xdut.xcontrol.boostn_s1)=0 v(xdut.xcontrol.boostterm_sn)=0
+.nodeset v(xdut.xcontrol.floatn_s1)=0 v(xdut.xcontrol.floatn_s2)=0 v(xdut.xcontrol.floatn_s3)=0 v(xdut.xcontrol.gon_s1)=0 v(xdut.xcontrol.hdrn_s1)=0 v(xdut.xcontrol.hdrn_s2)=0
+.nodeset v(xdut.xcontrol.hdrn_s3)=0 v(xdut.xcontrol.hold_s1)=0 v(xdut.xcontrol.plainterm_s1)=0 v(xdut.xcontrol.plainterm_s2)=0 v(xdut.xcontrol.plainterm_s3)=0 v(xdut.xcontrol.pren_s1)=0
+.nodeset v(xdut.xcontrol.pren_s2)=0 v(xdut.xcontrol.runq_s1)=0 v(xdut.xcontrol.runqb_s1)=0 v(xdut.xcontrol.runx_s1)=0 v(xdut.xcontrol.rwln_s1)=0 v(xdut.xcontrol.rwln_s2)=0
+.nodeset v(xdut.xcontrol.set_s1)=0 v(xdut.xcontrol.wwlx_s1)=0 v(xdut.xcontrol.wwlx_sg)=0
+
 * SEL latch, open while HOLD is low
 .nodeset v(xdut.xselect.holdb)={vdd} v(xdut.xselect.selb)={vdd-idle_sel} v(xdut.xselect.sel_q)={idle_sel}
 
