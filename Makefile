@@ -5,7 +5,7 @@ CORES ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_OUT := build/signoff/ustboost.sim.boost
 
-.PHONY: all deps sim check test signoff codes latch clean
+.PHONY: all deps sim check test signoff codes latch opcheck clean
 
 all: check
 
@@ -42,6 +42,10 @@ codes:
 # input setup and hold at three corners, recorded outside CI
 latch: deps
 	$(PYTHON) scripts/latch_sweep.py
+
+# idle-state operating point against ngspice's own at every corner, recorded outside CI
+opcheck:
+	$(PYTHON) scripts/op_check.py
 
 clean:
 	rm -rf build spec
