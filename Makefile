@@ -5,7 +5,7 @@ CORES ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_OUT := build/signoff/ustboost.sim.boost
 
-.PHONY: all deps layout sim check test signoff codes latch crossings clean
+.PHONY: all deps layout sim check test signoff codes latch opcheck crossings clean
 
 all: check
 
@@ -70,6 +70,10 @@ CASE_boost_ff_cold = boost --corner ff_hot --at temp=-40 --at vdd=1.2,1.5,1.8 -j
 CASE_rw_fs_hot_1v8 = rw --corner fs_cold --at temp=125 --at vdd=1.8
 CASE_rw_sf_cold_1v2 = rw --corner sf_hot --at temp=-40 --at vdd=1.2
 CASE_droop_sf_hot_1v5 = droop --corner sf_hot --at vdd=1.5
+
+# idle-state operating point against ngspice's own at every corner, recorded outside CI
+opcheck:
+	$(PYTHON) scripts/op_check.py
 
 clean:
 	rm -rf build spec

@@ -25,18 +25,25 @@ Vdodd dodd_in 0 pwl(0 {vdd} {t0+period+th} {vdd} {t0+period+th+tr} 0)
 .include benches/inputs.inc
 .include benches/write_path.inc
 
+* idle state, with the input levels at the start
+.param idle_we={vdd} idle_sel={vdd} idle_even=0 idle_odd={vdd}
+.include benches/idle_write_path.inc
+
 .save v(vdd) i(Vdd) v(clk) v(we) v(re) v(boost_en) v(sic_en)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
 + v(xdut.wwl) v(xdut.float) v(xdut.t2_done) v(xdut.vvdd)
 + v(xdut.xrow.p1_gate) v(xdut.xrow.n1_gate)
 + v(xdut.xrow.q0) v(xdut.xrow.qb0) v(xdut.xrow.q1) v(xdut.xrow.qb1) v(xdut.xrow.q2) v(xdut.xrow.qb2) v(xdut.xrow.q3) v(xdut.xrow.qb3) v(xdut.xrow.q4) v(xdut.xrow.qb4) v(xdut.xrow.q5) v(xdut.xrow.qb5) v(xdut.xrow.q6) v(xdut.xrow.qb6) v(xdut.xrow.q7) v(xdut.xrow.qb7) v(xdut.xrow.q8) v(xdut.xrow.qb8) v(xdut.xrow.q9) v(xdut.xrow.qb9) v(xdut.xrow.q10) v(xdut.xrow.qb10) v(xdut.xrow.q11) v(xdut.xrow.qb11) v(xdut.xrow.q12) v(xdut.xrow.qb12) v(xdut.xrow.q13) v(xdut.xrow.qb13) v(xdut.xrow.q14) v(xdut.xrow.qb14) v(xdut.xrow.q15) v(xdut.xrow.qb15)
 + v(xdut.wbl0) v(xdut.wblx0) v(xdut.wbl1) v(xdut.wblx1) v(xdut.wbl2) v(xdut.wblx2) v(xdut.wbl3) v(xdut.wblx3) v(xdut.wbl4) v(xdut.wblx4) v(xdut.wbl5) v(xdut.wblx5) v(xdut.wbl6) v(xdut.wblx6) v(xdut.wbl7) v(xdut.wblx7) v(xdut.wbl8) v(xdut.wblx8) v(xdut.wbl9) v(xdut.wblx9) v(xdut.wbl10) v(xdut.wblx10) v(xdut.wbl11) v(xdut.wblx11) v(xdut.wbl12) v(xdut.wblx12) v(xdut.wbl13) v(xdut.wblx13) v(xdut.wbl14) v(xdut.wblx14) v(xdut.wbl15) v(xdut.wblx15)
-* 10 ps steps, because the WWL peak is a 50 ps kick when N1 turns on
-.tran 10p {t0+4*period+1.2n}
+* 20 ps steps with a tight truncation limit, the coarsest that keeps the write time within 5 ps
+* and the WWL peak and plateau within 0.1% of VDD of a 10 ps run
+.option trtol=1
+.tran 20p {t0+4*period+1.2n}
 
 .control
 set num_threads=1
 run
+rusage all
 let idd = -i(Vdd)
 let wwl = v(xdut.wwl)
 let float = v(xdut.float)

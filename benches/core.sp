@@ -167,6 +167,10 @@ Cwblx15 wblx15 0 5f
 .ic v(xrow.q14)={vdd} v(xrow.qb14)={0}
 .ic v(xrow.q15)={0} v(xrow.qb15)={vdd}
 
+* idle state, with the input levels at the start
+.param idle_sel={vdd} idle_even=0 idle_odd={vdd}
+.include benches/idle_row.inc
+
 .save v(vdd) v(wwl) v(float) v(wblx0)
 .option trtol=1
 .tran 20p {t_end}
@@ -174,6 +178,7 @@ Cwblx15 wblx15 0 5f
 .control
 set num_threads=1
 run
+rusage all
 let wbl_data = v(wblx0)
 set wr_singlescale
 set wr_vecnames

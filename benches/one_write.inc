@@ -12,6 +12,7 @@
 .control
 set num_threads=1
 run
+rusage all
 let idd = -i(Vdd)
 let wwl = v(xdut.wwl)
 let float = v(xdut.float)
