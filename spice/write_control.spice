@@ -145,9 +145,9 @@ Xhdrn_n3 hdrn_s2 t2_done_b hdrn_s3 VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 
 Xhdrn_n4 hdrn_s3 RUN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 Xhdrn_p1 hdr_b T1_DONE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xhdrn_p2 hdr_b SIC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xhdrn_p3 hdr_b t2_done_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xhdrn_p3 hdr_b t2_done_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ fast release of HDR_OFF at T2_DONE, which starts the cells' recovery
 Xhdrn_p4 hdr_b RUN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xhdr_n1 HDR_OFF hdr_b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xhdr_n1 HDR_OFF hdr_b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
 Xhdr_p1 HDR_OFF hdr_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 16 row drivers and their wire
 
 * Bitline enable terms
