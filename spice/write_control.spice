@@ -159,12 +159,21 @@ Xboostenn_p2 boost_enable_b end_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 
 Xboostenn_p3 boost_enable_b BOOST VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xboosten_n1 boost_enable boost_enable_b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xboosten_p1 boost_enable boost_enable_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* BL_EN follows FLOAT after its load so the row driver turns P1 off before any WBL rises.
+
+* Delay FLOAT for BL_EN
+* BL_EN waits two stages after FLOAT so that P1's gate is within 10% of VDD before the first WBL rises.
+* The standard-Vt pull-up tracks the row's kick device, which is slowest at ss and cold.
+Xfloatd_n1 float_late_b FLOAT VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xfloatd_p1 float_late_b FLOAT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xfloatl_n1 float_late float_late_b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xfloatl_p1 float_late float_late_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+
+* Decode BL_EN in each mode
 Xboostterm_n1 boost_term_b boost_enable boostterm_sn VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xboostterm_n2 boostterm_sn FLOAT VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xboostterm_n2 boostterm_sn float_late VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xboostterm_n3 boostterm_sn T2_DONE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xboostterm_p1 boost_term_b boost_enable VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xboostterm_p2 boost_term_b FLOAT boostterm_sp VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xboostterm_p2 boost_term_b float_late boostterm_sp VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xboostterm_p3 boostterm_sp T2_DONE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xplainterm_n1 plain_term_b T1_DONE plainterm_s1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xplainterm_n2 plain_term_b sic_en_qb plainterm_s1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
