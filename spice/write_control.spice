@@ -126,17 +126,16 @@ Xwwl_n1 WWL_EN wwl_b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2 ad=0.72
 Xwwl_p1 WWL_EN wwl_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 16 row drivers and their wire
 
 * Float and header release
-* RUN stays in both stacks because the delay line can reset T2_DONE before the replica resets T1_DONE.
+* RUN stays in both decodes, in FLOAT through boost_enable, because the delay line can reset T2_DONE before the
+* replica resets T1_DONE. FLOAT has a three-high stack because it is on the write-time path and HDR_OFF is not.
 Xt2d_n1 t2_done_b T2_DONE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16 $ first stage of the restore path
 Xt2d_p1 t2_done_b T2_DONE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xfloatn_n1 float_b T1_DONE floatn_s1 VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xfloatn_n2 floatn_s1 BOOST floatn_s2 VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xfloatn_n3 floatn_s2 t2_done_b floatn_s3 VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xfloatn_n4 floatn_s3 RUN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xfloatn_n2 floatn_s1 t2_done_b floatn_s2 VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xfloatn_n3 floatn_s2 boost_enable VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 Xfloatn_p1 float_b T1_DONE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xfloatn_p2 float_b BOOST VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xfloatn_p3 float_b t2_done_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ fast release of FLOAT at T2_DONE
-Xfloatn_p4 float_b RUN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xfloatn_p2 float_b t2_done_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ fast release of FLOAT at T2_DONE
+Xfloatn_p3 float_b boost_enable VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xfloat_n1 FLOAT float_b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ FLOAT falls in the restore path
 Xfloat_p1 FLOAT float_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 16 row drivers and their wire
 Xhdrn_n1 hdr_b T1_DONE hdrn_s1 VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
