@@ -128,6 +128,8 @@ Xwwl_p1 WWL_EN wwl_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2
 * Float and header release
 * RUN stays in both decodes, in FLOAT through boost_enable, because the delay line can reset T2_DONE before the
 * replica resets T1_DONE. FLOAT has a three-high stack because it is on the write-time path and HDR_OFF is not.
+* HDR_OFF is released to bring the header back just ahead of N1. The cells then recover while the WWL falls, but a
+* faster release lifts the still-floating WWL through the rising cell nodes and adds to the peak at 1.50 V.
 Xt2d_n1 t2_done_b T2_DONE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16 $ first stage of the restore path
 Xt2d_p1 t2_done_b T2_DONE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xfloatn_n1 float_b T1_DONE floatn_s1 VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
@@ -144,7 +146,7 @@ Xhdrn_n3 hdrn_s2 t2_done_b hdrn_s3 VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 
 Xhdrn_n4 hdrn_s3 RUN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 Xhdrn_p1 hdr_b T1_DONE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xhdrn_p2 hdr_b SIC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xhdrn_p3 hdr_b t2_done_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ fast release of HDR_OFF at T2_DONE, which starts the cells' recovery
+Xhdrn_p3 hdr_b t2_done_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sized against the WWL peak at 1.50 V
 Xhdrn_p4 hdr_b RUN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xhdr_n1 HDR_OFF hdr_b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
 Xhdr_p1 HDR_OFF hdr_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 16 row drivers and their wire
@@ -161,11 +163,11 @@ Xboosten_p1 boost_enable boost_enable_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=
 
 * Delay FLOAT for BL_EN
 * BL_EN waits two stages after FLOAT so that P1's gate is within 10% of VDD before the first WBL rises.
-* The standard-Vt pull-up tracks the row's kick device, which is slowest at ss and cold.
+* The weak LVT pull-up sets most of the delay and keeps it at fast and hot corners, where a standard-Vt stage is too quick.
 Xfloatd_n1 float_late_b FLOAT VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xfloatd_p1 float_late_b FLOAT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xfloatl_n1 float_late float_late_b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xfloatl_p1 float_late float_late_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+Xfloatl_p1 float_late float_late_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Decode BL_EN in each mode
 Xboostterm_n1 boost_term_b boost_enable boostterm_sn VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
