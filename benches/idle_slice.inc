@@ -12,7 +12,7 @@
 .nodeset v(xdut.xslice.xcontrol.armed)={vdd} v(xdut.xslice.xcontrol.seen)=0 v(xdut.xslice.xcontrol.go_b)={vdd-idle_we} v(xdut.xslice.xcontrol.go)={idle_we}
 .nodeset v(xdut.xslice.xcontrol.set_b)={vdd} v(xdut.xslice.xcontrol.end_b)={vdd} v(xdut.xslice.xcontrol.run_held)=0
 .nodeset v(xdut.xslice.xcontrol.run_fast_b)={vdd} v(xdut.xslice.run)=0 v(xdut.xslice.xcontrol.wwl_b)={vdd} v(xdut.xslice.wwl_en)=0
-.nodeset v(xdut.xslice.xcontrol.t2_done_b)={vdd} v(xdut.xslice.xcontrol.float_b)={vdd} v(xdut.xslice.float)=0 v(xdut.xslice.xcontrol.hdr_b)={vdd} v(xdut.xslice.hdr_off)=0
+.nodeset v(xdut.xslice.xcontrol.t2_done_b)={vdd} v(xdut.xslice.xcontrol.float_b)={vdd} v(xdut.xslice.float)=0 v(xdut.xslice.xcontrol.hdr_b)={vdd} v(xdut.xslice.hdr_off)=0 v(xdut.xslice.xcontrol.float_late_b)={vdd} v(xdut.xslice.xcontrol.float_late)=0
 .nodeset v(xdut.xslice.xcontrol.boost_enable_b)={vdd} v(xdut.xslice.xcontrol.boost_enable)=0 v(xdut.xslice.xcontrol.boost_term_b)={vdd}
 .nodeset v(xdut.xslice.xcontrol.plain_term_b)={vdd} v(xdut.xslice.bl_en)=0 v(xdut.xslice.xcontrol.bl_off)={vdd} v(xdut.xslice.xcontrol.pre_b)=0 v(xdut.xslice.pre)={vdd}
 .nodeset v(xdut.xslice.xcontrol.pch_b)={vdd} v(xdut.pch_n)=0 v(xdut.xslice.xcontrol.rwl_b)={vdd} v(xdut.rwl_en)=0 v(xdut.rwl_enb)={vdd}
@@ -21,7 +21,7 @@
 * Without them Newton's first pass fails at ss_cold, 1.20 V, and gmin stepping takes over.
 .nodeset v(xdut.xslice.xcontrol.armed_sp)={vdd} v(xdut.xslice.xcontrol.boostterm_sp)={vdd} v(xdut.xslice.xcontrol.pchn_s1)={vdd} v(xdut.xslice.xcontrol.plainterm_sp)={vdd} v(xdut.xslice.xcontrol.runx_sp)={vdd} v(xdut.xslice.xcontrol.wwlx_sp)={vdd}
 .nodeset v(xdut.xslice.xcontrol.armed_sa)=0 v(xdut.xslice.xcontrol.bl_s1)=0 v(xdut.xslice.xcontrol.boostenn_s1)=0 v(xdut.xslice.xcontrol.boostenn_s2)=0 v(xdut.xslice.xcontrol.boostn_s1)=0 v(xdut.xslice.xcontrol.boostterm_sn)=0
-.nodeset v(xdut.xslice.xcontrol.floatn_s1)=0 v(xdut.xslice.xcontrol.floatn_s2)=0 v(xdut.xslice.xcontrol.floatn_s3)=0 v(xdut.xslice.xcontrol.gon_s1)=0 v(xdut.xslice.xcontrol.hdrn_s1)=0 v(xdut.xslice.xcontrol.hdrn_s2)=0
+.nodeset v(xdut.xslice.xcontrol.floatn_s1)=0 v(xdut.xslice.xcontrol.floatn_s2)=0 v(xdut.xslice.xcontrol.gon_s1)=0 v(xdut.xslice.xcontrol.hdrn_s1)=0 v(xdut.xslice.xcontrol.hdrn_s2)=0
 .nodeset v(xdut.xslice.xcontrol.hdrn_s3)=0 v(xdut.xslice.xcontrol.hold_s1)=0 v(xdut.xslice.xcontrol.plainterm_s1)=0 v(xdut.xslice.xcontrol.plainterm_s2)=0 v(xdut.xslice.xcontrol.plainterm_s3)=0 v(xdut.xslice.xcontrol.pren_s1)=0
 .nodeset v(xdut.xslice.xcontrol.pren_s2)=0 v(xdut.xslice.xcontrol.runq_s1)=0 v(xdut.xslice.xcontrol.runqb_s1)=0 v(xdut.xslice.xcontrol.runx_s1)=0 v(xdut.xslice.xcontrol.rwln_s1)=0 v(xdut.xslice.xcontrol.rwln_s2)=0
 .nodeset v(xdut.xslice.xcontrol.set_s1)=0 v(xdut.xslice.xcontrol.wwlx_s1)=0 v(xdut.xslice.xcontrol.wwlx_sg)=0

@@ -12,7 +12,7 @@
 .nodeset v(xdut.xcontrol.armed)={vdd} v(xdut.xcontrol.seen)=0 v(xdut.xcontrol.go_b)={vdd-idle_we} v(xdut.xcontrol.go)={idle_we}
 .nodeset v(xdut.xcontrol.set_b)={vdd} v(xdut.xcontrol.end_b)={vdd} v(xdut.xcontrol.run_held)=0
 .nodeset v(xdut.xcontrol.run_fast_b)={vdd} v(xdut.run)=0 v(xdut.xcontrol.wwl_b)={vdd} v(xdut.wwl_en)=0
-.nodeset v(xdut.xcontrol.t2_done_b)={vdd} v(xdut.xcontrol.float_b)={vdd} v(xdut.float)=0 v(xdut.xcontrol.hdr_b)={vdd} v(xdut.hdr_off)=0
+.nodeset v(xdut.xcontrol.t2_done_b)={vdd} v(xdut.xcontrol.float_b)={vdd} v(xdut.float)=0 v(xdut.xcontrol.hdr_b)={vdd} v(xdut.hdr_off)=0 v(xdut.xcontrol.float_late_b)={vdd} v(xdut.xcontrol.float_late)=0
 .nodeset v(xdut.xcontrol.boost_enable_b)={vdd} v(xdut.xcontrol.boost_enable)=0 v(xdut.xcontrol.boost_term_b)={vdd}
 .nodeset v(xdut.xcontrol.plain_term_b)={vdd} v(xdut.bl_en)=0 v(xdut.xcontrol.bl_off)={vdd} v(xdut.xcontrol.pre_b)=0 v(xdut.pre)={vdd}
 .nodeset v(xdut.xcontrol.pch_b)={vdd} v(pch_n)=0 v(xdut.xcontrol.rwl_b)={vdd} v(rwl_en)=0 v(rwl_enb)={vdd}
@@ -21,7 +21,7 @@
 * Without them Newton's first pass fails at ss_cold, 1.20 V, and gmin stepping takes over.
 .nodeset v(xdut.xcontrol.armed_sp)={vdd} v(xdut.xcontrol.boostterm_sp)={vdd} v(xdut.xcontrol.pchn_s1)={vdd} v(xdut.xcontrol.plainterm_sp)={vdd} v(xdut.xcontrol.runx_sp)={vdd} v(xdut.xcontrol.wwlx_sp)={vdd}
 .nodeset v(xdut.xcontrol.armed_sa)=0 v(xdut.xcontrol.bl_s1)=0 v(xdut.xcontrol.boostenn_s1)=0 v(xdut.xcontrol.boostenn_s2)=0 v(xdut.xcontrol.boostn_s1)=0 v(xdut.xcontrol.boostterm_sn)=0
-.nodeset v(xdut.xcontrol.floatn_s1)=0 v(xdut.xcontrol.floatn_s2)=0 v(xdut.xcontrol.floatn_s3)=0 v(xdut.xcontrol.gon_s1)=0 v(xdut.xcontrol.hdrn_s1)=0 v(xdut.xcontrol.hdrn_s2)=0
+.nodeset v(xdut.xcontrol.floatn_s1)=0 v(xdut.xcontrol.floatn_s2)=0 v(xdut.xcontrol.gon_s1)=0 v(xdut.xcontrol.hdrn_s1)=0 v(xdut.xcontrol.hdrn_s2)=0
 .nodeset v(xdut.xcontrol.hdrn_s3)=0 v(xdut.xcontrol.hold_s1)=0 v(xdut.xcontrol.plainterm_s1)=0 v(xdut.xcontrol.plainterm_s2)=0 v(xdut.xcontrol.plainterm_s3)=0 v(xdut.xcontrol.pren_s1)=0
 .nodeset v(xdut.xcontrol.pren_s2)=0 v(xdut.xcontrol.runq_s1)=0 v(xdut.xcontrol.runqb_s1)=0 v(xdut.xcontrol.runx_s1)=0 v(xdut.xcontrol.rwln_s1)=0 v(xdut.xcontrol.rwln_s2)=0
 .nodeset v(xdut.xcontrol.set_s1)=0 v(xdut.xcontrol.wwlx_s1)=0 v(xdut.xcontrol.wwlx_sg)=0
