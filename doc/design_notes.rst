@@ -120,3 +120,106 @@ judged every row of ``rw`` there, so the target failed on ``write_energy`` (6.54
 the specification sets at tt and 1.50 V only, although the writes and reads had 0 errors. The case
 now runs on ``codes``, which no row uses: two writes of opposite data and a read with T1 = 0 and
 T2 = 0.
+
+Operating point of the benches
+------------------------------
+
+The benches started the operating point from 0 V on every node, so Newton's first pass failed at
+1.20 V and dynamic gmin stepping took 1,700 to 2,300 iterations, a third to a half of each run
+(``boost`` at tt, 1.20 V: 56 of 186 s). At tt and 1.20 V that point also left the 16 Q latches of
+``read_column`` at 0.69 V. They drew 8.5 uA until the first read, which added 0.1 pJ to the first
+write's energy in ``rw`` (2.99 instead of 2.89 pJ). Each circuit now has an idle-state include
+(``benches/idle_slice.inc``, ``idle_write_path.inc`` and ``idle_row.inc``). The run flag and the
+Q latches are forced by ``.ic``, and the open input latches, the SEL latch, the D latches and the
+control nets are guessed by ``.nodeset`` from the input levels that the bench sets at 0 s. With
+those alone the first pass still failed at ss_cold and 1.20 V (293 iterations), until the
+control's gate stacks were guessed too. The point now takes 25 to 54 iterations at every corner,
+and ``make opcheck`` compares each bench with the same deck left to ngspice's own point.
+
+Bitline driver
+--------------
+
+``wbl_driver`` had 48 transistors, 768 of the slice's 1,872. It now has 38. The latch node drives
+the enable gates directly, each side's enable gate is one NAND3 of BL_EN, PREB and the data with
+BL_EN next to the output, and the strong pull-up's gate is passed from the enable gate through a
+transmission gate in boost mode and held high by a PMOS otherwise. The output devices keep their
+sizes. The first version kept the BL_EN device at 1.1 um and its pull-up at 0.84 um, and the
+boosted WBL edge came 16 to 19 ps late (tt and ss, -40 C, 1.20 V, driver alone), because the
+strong gate now discharges through the enable gate. A BL_EN device of 1.2 um and a pull-up of
+0.7 um put the edge within 14 ps of the old driver with the same gate width on BL_EN.
+
+Step of the boost bench
+-----------------------
+
+At 50 ps with ``trtol=1`` the write time of ``boost`` came 19 ps (tt) and 26 ps (ss_cold) late at
+1.20 V against a 10 ps run, so the bench takes 20 ps, where the write time moves by 5 ps and the
+plateau by less than 0.1% of VDD. The whole-cycle peak reads 2.3 to 3.0 mV lower than at 10 ps at
+1.50 and 1.80 V on the schematic, where the restore glitch is a 50 ps spike. That is an optimistic
+error of about 4% of the margin to 1.90 V, and it is kept in mind when the peak is read.
+
+Bitlines rising before the float was in place
+---------------------------------------------
+
+After the row's select latch and control gates moved into ``row_select``, P1's gate reached 90%
+of VDD 0.017 ns after the first data WBL reached 10% at ss_cold and 1.20 V (``boost``,
+schematic), and the margin was 0.06 to 0.10 ns at the other boost points. BL_EN was decoded from
+FLOAT in two LVT stages of ``write_control``, while the row lifts P1's gate through its control
+gates and a standard-Vt kick device, which is slowest at ss and cold. BL_EN now takes FLOAT
+through two more inverters. With a standard-Vt pull-up in the second one the skew was 0.17 ns at
+ss_cold but only 0.10 ns at ff_hot and 1.50 V, because that stage is three times faster there. A
+weak LVT pull-up (0.42/0.35) keeps more of the delay at the fast corners, and the skew on the
+schematic is now 0.14 to 0.26 ns at every boost point.
+
+Cells waiting for the header
+----------------------------
+
+The boosted write at ss_cold and 1.20 V took 5.80 ns on the schematic, against the 5.4 ns that
+it had to meet before the core was drawn. HDR_OFF fell 0.9 ns after T2_DONE, because its release
+device (0.84/0.35) drove the whole output inverter of HDR_OFF, so the header came back 0.4 ns
+after N1 had turned on and the cell nodes waited for VVDD. With a 5/0.35 release the header came
+back 0.2 ns ahead of N1 and one write took 5.11 ns, but the peak WWL at ff_hot and 1.50 V rose
+from 1.838 to 1.864 V, because the cell nodes rise with VVDD while the WWL still floats and
+couple into it. A 2/0.35 release gave 5.31 ns and 1.851 V. The release is now 3/0.35. With the
+restore path from T2_DONE to WWL_EN and FLOAT widened, FLOAT decoded in a three-high stack and the
+delay line started at BL_EN itself, the write took 5.24 ns at ss_cold and the peak 1.862 V at
+ff_hot and 1.50 V (``boost``, schematic).
+
+Drawing the row
+---------------
+
+A gate pad only 0.45 um from its track left a 0.13 um gap between two met2 pads (m2.2), so short
+drops are drawn at the full pad width. The first PMOS sat 0.15 um from the driver's left edge,
+inside the nwell's 0.18 um enclosure (diff/tap.8), so the driver has a 0.3 um left margin. The
+minimum-size kick delay chain was slowed about threefold by tall drops and long channel tracks
+until the channel rows were shared and every diffusion was turned toward the channel.
+
+Probes of the extracted row
+---------------------------
+
+With the row extracted, the slice's benches failed with an ``.ic`` syntax error on
+``v(xdut.xrow.x0.q)``. ``signoff`` renames a probe into the flat extracted row (``x0.q`` becomes
+``x0_q``) only where the deck instantiates the row itself, and the slice reaches the row two
+levels down. The cell nodes and P1's and N1's gates are now nets of ``boost_row`` itself
+(``q0``, ``qb0``, ``p1_gate``, ``n1_gate``), which keep their names in both netlists, and every
+bench probes them there. No device changed.
+
+WWL twice as heavy after extraction
+-----------------------------------
+
+The first drawn row gave the WWL 97.3 fF in the float against 41.7 fF on the schematic
+(``wwl_cap`` at tt and 1.20 V), with 49 fF of wire: 21.5 fF to VSS, 8.4 fF to the RWL track next
+to it and about 10 fF to the bitlines. The driver's inner nets were slow as well, because each
+device sat in its own slot of a 58 um strip. On the slice (``boost``, ss_cold, 1.20 V) the write
+took 7.04 ns against the specification's 6 ns, with P1's gate at 90% 0.63 ns after the first data
+WBL, although the overshoot held at 15.3%.
+
+A planted fault that the droop row does not see
+-----------------------------------------------
+
+The first planted circuit fault wired the tie device's gate to the delayed float instead of the
+tie gate, in the schematic and the layout alike, so P1's gate is left floating near VDD after the
+kick. ``droop`` at ff_hot and 1.50 V on the extracted row gave 9.1% against 2.2% without it, well
+inside the 30% limit, because P1's gate-drain overlap lifts the floating gate with the WWL. The
+fault stays in the configuration as a listed miss (``tie_on_late``). A second slip, the kick
+device's gate wired to the tie gate's output, holds P1's gate at VDD and opens a path from the
+boosted WWL through the tie device, and the same run gave 99.9%.
