@@ -282,3 +282,12 @@ def test_core_fails_when_the_float_never_ends():
     table["float"] = np.where(table["time"] > 3e-9, VDD, 0.0)
     with pytest.raises(WaveError):
         core_figures(table)
+
+
+def test_rw_reads_the_window_from_bit_0_alone():
+    table = slice_table(RW, [10, 12, 14], spikes=[(3.7e-9, 20)])
+    for bit in range(1, 16):
+        del table[f"wbl{bit}"], table[f"wblx{bit}"]
+    figures = rw_figures(table)
+    assert figures["overshoot_pct"] == pytest.approx(10, abs=0.05)
+    assert figures["wwl_peak_v"] == pytest.approx(VDD * 1.2, abs=2e-3)

@@ -70,15 +70,15 @@ def data_bitline(cycle, bit):
     return f"wbl{bit}" if cycle["data"] >> bit & 1 else f"wblx{bit}"
 
 
-def boost_window(table, cycle, vdd, end_name, end_direction):
-    """From the first data bitline at 50% to the restore signal's 50% crossing.
+def boost_window(table, cycle, vdd, end_name, end_direction, bits=range(BITS)):
+    """From the first data bitline of bits at 50% to the restore signal's 50% crossing.
 
     The restore couples N1's gate edge into the floating WWL, so the boost is read only up to the
     restore and the glitch after it is kept out of the overshoot.
     """
     time = table["time"]
     rises = []
-    for bit in range(BITS):
+    for bit in bits:
         found = crossings(time, signal(table, data_bitline(cycle, bit)), 0.5 * vdd, 1)
         rises += [when for when in found if cycle["edge"] < when < cycle["end"]]
     if not rises:
@@ -88,14 +88,14 @@ def boost_window(table, cycle, vdd, end_name, end_direction):
     return start, stop
 
 
-def overshoot_pct(table, cycle, vdd, end_name, end_direction):
+def overshoot_pct(table, cycle, vdd, end_name, end_direction, bits=range(BITS)):
     """Highest WWL above VDD while the boost acts, the whole-cycle peak, and the restore glitch.
 
     Returns the plateau overshoot in % of VDD, the cycle's highest WWL in V, and the glitch (highest
     WWL after the restore less the WWL at the restore) in % of VDD.
     """
     time, wwl = table["time"], signal(table, "wwl")
-    start, stop = boost_window(table, cycle, vdd, end_name, end_direction)
+    start, stop = boost_window(table, cycle, vdd, end_name, end_direction, bits)
     plateau = peak(time, wwl, start, stop)
     top = peak(time, wwl, cycle["edge"], cycle["end"])
     at_stop = value_at(time, wwl, stop)
@@ -168,7 +168,8 @@ def rw_figures(table):
             spent = energy(time, voltage, current, cycle["edge"], cycle["end"])
             figures[f"{label}_energy_pj"] = spent * 1e12
             energies.append(spent * 1e12)
-            over, top, _ = overshoot_pct(table, cycle, vdd, "hdr_off", -1)
+            # the bench saves bit 0's bitlines alone
+            over, top, _ = overshoot_pct(table, cycle, vdd, "hdr_off", -1, bits=(0,))
             overshoots.append(over)
             peaks.append(top)
         elif cycle["read"]:
