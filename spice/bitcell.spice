@@ -2,16 +2,16 @@
 .subckt bitcell WWL WBL WBLX RWL RBL Q QB VVDD VDD VSS
 
 * storage inverters
-XPQ Q QB VVDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.2184 as=0.2184 pd=1.88 ps=1.88
-XNQ Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.2184 as=0.2184 pd=1.88 ps=1.88
-XPQB QB Q VVDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.2184 as=0.2184 pd=1.88 ps=1.88
-XNQB QB Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.2184 as=0.2184 pd=1.88 ps=1.88
+XPQ Q QB VVDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0735 pd=1 ps=0.35
+XNQ Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0735 pd=0.29 ps=0.35
+XPQB QB Q VVDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0735 pd=1 ps=0.35
+XNQB QB Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0735 pd=0.29 ps=0.35
 
 * write pass devices
-XAQ WBL WWL Q VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.2184 as=0.2184 pd=1.88 ps=1.88 $ minimum pass device, the coupling is already ample
-XAQB WBLX WWL QB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.2184 as=0.2184 pd=1.88 ps=1.88
+XAQ WBL WWL Q VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1 ps=0.29 $ minimum pass device, the coupling is already ample
+XAQB WBLX WWL QB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1 ps=0.29
 
 * read stack
-XRW RBL RWL STACK VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.2184 as=0.1155 pd=1.88 ps=0.97
-XRD STACK Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1155 as=0.2184 pd=0.97 ps=1.88
+XRW RBL RWL STACK VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1 ps=0.29
+XRD STACK Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.29 ps=0.29
 .ends bitcell
