@@ -33,6 +33,10 @@ TRACK_PITCH = 0.46
 TRACK_WIDTH = 0.26
 CHANNEL_GAP = 0.9
 
+# NAND gates, with both gates of the NMOS stack under those of the PMOS pair
+NAND_N = [0.52, 0.92, 0.52]
+NAND_P = [0.52, 0.72, 0.52]
+
 # row plan
 BITS = 16
 PORTS_LEFT = ["EN_B", "FLOAT_B", "HEADER_B", "RWL_B"]
@@ -163,49 +167,75 @@ def mos(cell, device, x0, y0, gate_pads=True):
 
 
 class Strip:
-    """Slots of devices above a shared rail and track plan, wired through one channel of tracks.
+    """Columns of devices above a shared rail and track plan, wired through one channel of tracks.
 
-    Every diffusion faces the channel, so the rails take the long straps in li and the drops stay short.
+    Every diffusion faces the channel, so the rails take the long straps in li and the drops stay short. A column
+    holds an NMOS, a PMOS or both, and joins their gates when both have the same single input.
     """
 
-    def __init__(self, name, slots, rows, bitlines=(), left_ports=(), right_margin=0.0, band_margin=0.0,
-                 tap_inset=0.0, left_margin=0.0):
-        self.cell, self.name = gdstk.Cell(name), name
-        self.slots, self.rows, self.bitlines, self.left_ports = slots, rows, set(bitlines), set(left_ports)
-        self.local_nets = [net for row in rows for net in row]
+    def __init__(self, name, slots, left_ports=(), right_margin=0.0, band_margin=0.0, tap_inset=0.0,
+                 left_margin=0.0):
+        self.name, self.slots, self.left_ports = name, slots, set(left_ports)
         self.right_margin, self.band_margin, self.tap_inset = right_margin, band_margin, tap_inset
         self.left_margin = left_margin
         devices = [device for slot in slots for device in slot["devices"]]
         self.n_height = max(device.width for device in devices if device.kind == "n")
         self.p_height = max(device.width for device in devices if device.kind == "p")
         self.n_top = snap(N_BOTTOM + self.n_height)
+
+        # place once to learn each track's span, then pack the tracks into rows
+        self.rows = [[]]
+        self.place()
+        self.rows = pack([(0.2 if net in self.left_ports else low, high, net)
+                          for net, (low, high) in self.track_x.items() if net not in GLOBAL_TRACKS])
+        self.place()
+        self.check_drops()
+
+    def place(self):
+        self.cell = gdstk.Cell(self.name)
         self.track_y = dict(GLOBAL_TRACKS)
         first = N_BOTTOM + self.n_height + CHANNEL_GAP
-        for index, row in enumerate(rows):
+        for index, row in enumerate(self.rows):
             for net in row:
                 self.track_y[net] = snap(first + index * TRACK_PITCH)
-        last = first + (len(rows) - 1) * TRACK_PITCH
+        last = first + (len(self.rows) - 1) * TRACK_PITCH
         self.p_bottom = snap(last + CHANNEL_GAP)
         self.p_top = snap(self.p_bottom + self.p_height)
         self.rail_y = snap(self.p_top + 0.755)
         self.top = snap(self.p_top + 1.14)
-        self.track_x = {}
-        self.pins = {}
+        self.track_x, self.metal2, self.vias = {}, [], {}
         self.draw()
 
     def drop(self, net, x, y):
-        """Take one terminal to its track or bitline."""
+        """Take one terminal to its track."""
         cell = self.cell
-        if net in self.bitlines:
-            self.pins.setdefault(net, x)
-            return
-        track = self.track_y[net]
+        track = self.track_y.get(net, y)
         half = 0.07 if abs(y - track) > 0.8 else 0.13
         box(cell, "met2", x - half, min(y, track), x + half, max(y, track))
-        square(cell, "via", x, track, 0.15)
-        square(cell, "met2", x, track, 0.26, 0.32)
+        near = [other for other in self.vias.get((net, track), []) if abs(other - x) < 0.35]
+        if near:
+            box(cell, "met2", min(near[0], x) - 0.13, track - 0.16, max(near[0], x) + 0.13, track + 0.16)
+        else:
+            square(cell, "via", x, track, 0.15)
+            square(cell, "met2", x, track, 0.26, 0.32)
+            square(cell, "met1", x, track, 0.32, 0.26)
+            self.vias.setdefault((net, track), []).append(x)
+        self.metal2 += [(x - half, min(y, track), x + half, max(y, track), net),
+                        (x - 0.13, y - 0.16, x + 0.13, y + 0.16, net), (x - 0.13, track - 0.16, x + 0.13, track + 0.16, net)]
         low, high = self.track_x.get(net, (x, x))
         self.track_x[net] = (min(low, x), max(high, x))
+
+    def check_drops(self):
+        """Fail where drops of two nets come closer than the metal2 spacing."""
+        shapes, clashes = sorted(self.metal2), set()
+        for index, (x0, y0, x1, y1, net) in enumerate(shapes):
+            for u0, v0, u1, v1, other in shapes[index + 1:]:
+                if u0 > x1 + 0.14:
+                    break
+                if other != net and v0 < y1 + 0.14 and y0 < v1 + 0.14:
+                    clashes.add(f"{net} and {other} near x = {x0:.2f}")
+        if clashes:
+            raise ValueError(f"drops in {self.name} meet: {'; '.join(sorted(clashes))}")
 
     def strap(self, node, x, bottom, top, kind):
         """Tie a diffusion node to its rail in li."""
@@ -220,47 +250,48 @@ class Strip:
         cell = self.cell
         x = SLOT_MARGIN + self.left_margin
         for slot in self.slots:
-            devices = slot["devices"]
-            span = max(device.span() for device in devices)
-            paired = len(devices) == 2
+            devices, shift = slot["devices"], slot["shift"]
+            span = max(device.span() + ((shift or 0) if device.kind == "p" else 0) for device in devices)
+            joined = len(devices) == 2 and devices[0].gates == devices[1].gates
+            gates = []
             for device in devices:
-                offset = x + (span - device.span()) / 2
+                if shift is None:
+                    offset = x + (span - device.span()) / 2
+                else:
+                    offset = x + (shift if device.kind == "p" else 0)
                 y0 = self.n_top - device.width if device.kind == "n" else self.p_bottom + device.width
-                terminals = mos(cell, device, offset, y0, gate_pads=not paired)
+                gates = list(zip(device.layout(offset)[0], device.gates))
+                terminals = mos(cell, device, offset, y0, gate_pads=not joined)
                 for net, tx, ty, what, extent in terminals:
                     if net in ("VSS", "VDD") and what == "diff":
                         self.strap(net, tx, extent[0], extent[1], device.kind)
                         continue
                     via_stack(cell, tx, ty)
                     self.drop(net, tx, ty)
-            if paired:
-                self.join_gates(devices, x + span / 2)
+            if joined:
+                length = min(device.length for device in devices)
+                for gate_x, net in gates:
+                    self.join_gate(net, gate_x, length)
             x += span + 2 * SLOT_MARGIN
         self.width = snap(x - SLOT_MARGIN + self.right_margin)
         self.draw_tracks()
         self.draw_bands()
 
-    def join_gates(self, devices, x):
-        """Run one gate from the NMOS to the PMOS of an inverter, contacted on its input track."""
-        length = devices[0].length
-        assert all(device.length == length for device in devices)
-        net = devices[0].gates[0]
+    def join_gate(self, net, x, length):
+        """Run one gate from the NMOS to the PMOS above it, contacted on its input track."""
         box(self.cell, "poly", x - length / 2, self.n_top, x + length / 2, self.p_bottom)
-        track = self.track_y[net]
+        track = self.track_y.get(net, (self.n_top + self.p_bottom) / 2)
         poly_contact(self.cell, x, track)
         via_stack(self.cell, x, track, metal2=False)
         low, high = self.track_x.get(net, (x, x))
         self.track_x[net] = (min(low, x), max(high, x))
 
     def draw_tracks(self):
-        """Draw the channel's tracks, failing where two nets of one row come too close."""
+        """Draw the channel's tracks."""
         for row in self.rows:
-            spans = sorted((0.2 if net in self.left_ports else self.track_x[net][0], self.track_x[net][1], net)
-                           for net in row)
-            for (_, high, net), (low, _, other) in zip(spans, spans[1:]):
-                if low - high < 0.6:
-                    raise ValueError(f"tracks {net} and {other} of {self.name} overlap")
-            for low, high, net in spans:
+            for net in row:
+                low, high = self.track_x[net]
+                low = 0.2 if net in self.left_ports else low
                 y = self.track_y[net]
                 box(self.cell, "met1", low - 0.2, y - TRACK_WIDTH / 2, high + 0.2, y + TRACK_WIDTH / 2)
 
@@ -274,6 +305,21 @@ class Strip:
         box(cell, "nsdm", 0, self.p_top + 0.3, width, self.top - 0.055)
         box(cell, "tap", 0.3, self.p_top + 0.55, width - self.tap_inset, self.p_top + 0.96)
         tie_row(cell, 0.3, width - self.tap_inset, self.rail_y, 0, width)
+
+
+def pack(spans):
+    """Share rows between tracks that keep 0.6 um apart, longest tracks first."""
+    rows, ends = [], []
+    for low, high, net in sorted(spans, key=lambda span: span[0] - span[1]):
+        for index, row in enumerate(rows):
+            if all(low - other_high >= 0.6 or other_low - high >= 0.6 for other_low, other_high in ends[index]):
+                row.append(net)
+                ends[index].append((low, high))
+                break
+        else:
+            rows.append([net])
+            ends.append([(low, high)])
+    return rows
 
 
 def tie_row(cell, x0, x1, y, rail_x0, rail_x1):
@@ -295,8 +341,8 @@ def pfet(name, width, length, gates, nodes, lvt=False, tight=False, regions=None
     return Device(name, "p", width, length, gates, nodes, lvt, tight, regions)
 
 
-def slot(*devices):
-    return {"devices": list(devices)}
+def slot(*devices, shift=None):
+    return {"devices": list(devices), "shift": shift}
 
 
 class Bitcell:
@@ -391,59 +437,47 @@ class Bitcell:
 def driver():
     """The WWL driver and header, inputs at the left and the final stage next to the cells.
 
-    A series pair is drawn as one stack on a shared diffusion and named after its rail-side device.
+    A series pair is drawn as one stack on a shared diffusion and named after its rail-side device, and so are
+    two parallel devices on a shared drain.
     """
     slots = [
-        slot(pfet("XRIP", 0.84, 0.35, ["HEADER_B"], ["VDD", "header_off"], lvt=True)),
-        slot(nfet("XRIN", 1.0, 0.15, ["HEADER_B"], ["VSS", "header_off"], lvt=True)),
-        slot(pfet("XHDR", 4.0, 0.15, ["header_off"], ["VDD", "VVDD"])),
-        slot(nfet("XWIN", 1.0, 0.15, ["RWL_B"], ["VSS", "RWL"]),
-             pfet("XWIP", 2.0, 0.15, ["RWL_B"], ["VDD", "RWL"])),
-        slot(pfet("XEIP", 2.5, 0.35, ["EN_B"], ["VDD", "en"], lvt=True)),
-        slot(nfet("XEIN", 1.5, 0.15, ["EN_B"], ["VSS", "en"], lvt=True)),
-        slot(pfet("XFIP", 2.5, 0.35, ["FLOAT_B"], ["VDD", "float_row"], lvt=True)),
-        slot(nfet("XFIN", 1.0, 0.15, ["FLOAT_B"], ["VSS", "float_row"], lvt=True)),
-        slot(pfet("XFBP", 1.68, 0.35, ["float_row"], ["VDD", "float_b_buf"], lvt=True)),
-        slot(nfet("XFBN", 1.0, 0.15, ["float_row"], ["VSS", "float_b_buf"], lvt=True)),
-        slot(pfet("XDP1", 0.84, 0.35, ["en"], ["VDD", "predrive"], lvt=True)),
-        slot(pfet("XDP3", 2.5, 0.35, ["float_b_buf"], ["VDD", "predrive"], lvt=True)),
-        slot(nfet("XDN1", 2.0, 0.15, ["float_b_buf", "en"], ["VSS", None, "predrive"], lvt=True)),
+        slot(nfet("XWIN", 1.0, 0.15, ["RWL_B"], ["VSS", "RWL"]), pfet("XWIP", 2.0, 0.15, ["RWL_B"], ["VDD", "RWL"])),
+        slot(nfet("XRIN", 2.5, 0.15, ["HEADER_B"], ["VSS", "header_off"], lvt=True),
+             pfet("XRIP", 0.84, 0.35, ["HEADER_B"], ["VDD", "header_off"], lvt=True)),
+        slot(pfet("XHDR", 4.0, 0.15, ["header_off"] * 4, ["VDD", "VVDD", "VDD", "VVDD", "VDD"])),
+        slot(nfet("XEIN", 1.5, 0.15, ["EN_B"], ["VSS", "en"], lvt=True),
+             pfet("XEIP", 2.5, 0.35, ["EN_B"], ["VDD", "en"], lvt=True)),
+        slot(nfet("XFIN", 2.0, 0.15, ["FLOAT_B"], ["VSS", "float_row"], lvt=True),
+             pfet("XFIP", 3.5, 0.35, ["FLOAT_B"], ["VDD", "float_row"], lvt=True)),
+        slot(nfet("XBN1", 1.0, 0.15, ["en"], ["VSS", "N1_GATE"], lvt=True),
+             pfet("XBP2", 4.0, 0.35, ["float_row", "en"], ["VDD", None, "N1_GATE"], lvt=True)),
+        slot(nfet("XBN2", 0.42, 0.15, ["float_row"], ["VSS", "N1_GATE"], lvt=True),
+             pfet("XDP1", 0.84, 0.35, ["en"], ["VDD", "predrive"], lvt=True)),
+        slot(nfet("XFBN", 2.0, 0.15, ["float_row"], ["VSS", "float_b_buf"], lvt=True),
+             pfet("XFBP", 1.68, 0.35, ["float_row"], ["VDD", "float_b_buf"], lvt=True)),
+        slot(nfet("XDN1", 2.0, 0.15, ["float_b_buf", "en"], ["VSS", None, "predrive"], lvt=True),
+             pfet("XDP3", 2.5, 0.35, ["float_b_buf"], ["predrive", "VDD"], lvt=True), shift=0.0),
         slot(nfet("XAN1", 0.42, 0.15, ["float_row"], ["VSS", "late1"]),
              pfet("XAP1", 0.42, 0.15, ["float_row"], ["VDD", "late1"])),
         slot(nfet("XAN2", 0.42, 0.15, ["late1"], ["VSS", "late2"]),
              pfet("XAP2", 0.42, 0.15, ["late1"], ["VDD", "late2"])),
         slot(nfet("XAN3", 0.42, 0.15, ["late2"], ["VSS", "late_b"]),
              pfet("XAP3", 0.42, 0.15, ["late2"], ["VDD", "late_b"])),
-        slot(pfet("XAP4", 0.84, 0.35, ["late_b"], ["VDD", "late"], lvt=True)),
-        slot(nfet("XAN4", 0.42, 0.15, ["late_b"], ["VSS", "late"], lvt=True)),
-        slot(nfet("XTN", 2.0, 0.15, ["late_b"], ["predrive", "P1_GATE"])),
-        slot(pfet("XTP", 1.0, 0.35, ["late"], ["predrive", "P1_GATE"])),
-        slot(pfet("XCP1", 0.84, 0.35, ["float_row"], ["VDD", "kick_b"], lvt=True)),
-        slot(pfet("XCP2", 0.84, 0.35, ["late_b"], ["VDD", "kick_b"], lvt=True)),
-        slot(nfet("XCN1", 2.0, 0.15, ["late_b", "float_row"], ["VSS", None, "kick_b"], lvt=True)),
-        slot(pfet("XKICK", 4.0, 0.25, ["kick_b"], ["VDD", "P1_GATE"])),
-        slot(pfet("XGP1", 0.84, 0.35, ["float_row"], ["VDD", "tie_b"], lvt=True)),
-        slot(pfet("XGP2", 0.84, 0.35, ["late"], ["VDD", "tie_b"], lvt=True)),
-        slot(nfet("XGN1", 0.84, 0.15, ["late", "float_row"], ["VSS", None, "tie_b"], lvt=True)),
-        slot(pfet("XBP2", 4.0, 0.35, ["float_row", "en"], ["VDD", None, "N1_GATE"], lvt=True)),
-        slot(nfet("XBN1", 1.0, 0.15, ["en"], ["VSS", "N1_GATE"], lvt=True)),
-        slot(nfet("XBN2", 0.42, 0.15, ["float_row"], ["VSS", "N1_GATE"], lvt=True)),
+        slot(nfet("XAN4", 0.42, 0.15, ["late_b"], ["VSS", "late"], lvt=True),
+             pfet("XAP4", 0.84, 0.35, ["late_b"], ["VDD", "late"], lvt=True)),
+        slot(nfet("XCN1", 2.0, 0.15, ["late_b", "float_row"], ["VSS", None, "kick_b"], lvt=True, regions=NAND_N),
+             pfet("XCP1", 0.84, 0.35, ["late_b", "float_row"], ["VDD", "kick_b", "VDD"], lvt=True, regions=NAND_P)),
+        slot(nfet("XGN1", 0.84, 0.15, ["late", "float_row"], ["VSS", None, "tie_b"], lvt=True, regions=NAND_N),
+             pfet("XGP1", 0.84, 0.35, ["late", "float_row"], ["VDD", "tie_b", "VDD"], lvt=True, regions=NAND_P)),
+        slot(nfet("XTN", 2.0, 0.15, ["late_b"], ["predrive", "P1_GATE"]),
+             pfet("XTP", 2.0, 0.35, ["late"], ["P1_GATE", "predrive"]), shift=0.87),
+        slot(nfet("XCW", 1.0, 0.5, ["WWL"], ["VSS", "VSS"]),
+             pfet("XKICK", 3.0, 0.25, ["kick_b"] * 4, ["VDD", "P1_GATE", "VDD", "P1_GATE", "VDD"])),
         slot(pfet("XTIE", 0.42, 0.15, ["tie_b"], ["P1_GATE", "WWL"])),
-        slot(nfet("XCW", 1.0, 0.5, ["WWL"], ["VSS", "VSS"])),
         slot(nfet("XN1", 2.5, 0.15, ["N1_GATE", "N1_GATE"], ["VSS", "WWL", "VSS"], tight=True)),
         slot(pfet("XP1", 4.0, 0.15, ["P1_GATE", "P1_GATE"], ["VDD", "WWL", "VDD"], tight=True)),
     ]
-    rows = [
-        ["header_off", "float_b_buf", "late_b", "N1_GATE"],
-        ["RWL_B", "late1", "kick_b"],
-        ["EN_B", "late2"],
-        ["FLOAT_B", "late"],
-        ["en"],
-        ["float_row"],
-        ["HEADER_B", "predrive", "tie_b"],
-        ["P1_GATE"],
-    ]
-    return Strip("wwl_driver", slots, rows, left_ports=PORTS_LEFT, right_margin=DRIVER_STRAP,
+    return Strip("wwl_driver", slots, left_ports=PORTS_LEFT, right_margin=DRIVER_STRAP,
                  band_margin=DRIVER_STRAP, tap_inset=0.3, left_margin=0.3)
 
 
@@ -479,7 +513,8 @@ def boost_row():
     # run the row tracks to the right edge
     for net, y in GLOBAL_TRACKS.items():
         low = drive.track_x[net][0] if net in drive.track_x else start
-        box(top, "met1", low - 0.2, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
+        half = 0.07 if net == "WWL" else TRACK_WIDTH / 2
+        box(top, "met1", low - 0.2, y - half, right, y + half)
         label(top, net, "met1", right, y)
 
     # run the bitlines across the cells

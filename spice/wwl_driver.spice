@@ -6,10 +6,10 @@ XEIP en EN_B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=1.3 as=1.3 pd=6
 XEIN en EN_B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.78 as=0.78 pd=4.04 ps=4.04
 
 * row float inverters
-XFIP float_row FLOAT_B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=1.3 as=1.3 pd=6.04 ps=6.04
-XFIN float_row FLOAT_B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.52 as=0.52 pd=3.04 ps=3.04
+XFIP float_row FLOAT_B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 ad=1.3 as=1.3 pd=6.04 ps=6.04
+XFIN float_row FLOAT_B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.52 as=0.52 pd=3.04 ps=3.04
 XFBP float_b_buf float_row VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.8736 as=0.8736 pd=4.4 ps=4.4
-XFBN float_b_buf float_row VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.52 as=0.52 pd=3.04 ps=3.04
+XFBN float_b_buf float_row VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.52 as=0.52 pd=3.04 ps=3.04
 
 * P1 predriver
 XDP1 predrive en VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.4368 as=0.4368 pd=2.72 ps=2.72
@@ -20,7 +20,7 @@ XDN1 drive_n float_b_buf VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.55 
 * P1 gate transmission gate
 * The gate is released by the delayed float, not by FLOAT, so the predriver helps the kick lift P1's gate.
 XTN predrive late_b P1_GATE VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=1.04 as=1.04 pd=5.04 ps=5.04
-XTP predrive late P1_GATE VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.52 as=0.52 pd=3.04 ps=3.04 $ long channel to cut its leak from the boosted gate
+XTP predrive late P1_GATE VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.52 as=0.52 pd=3.04 ps=3.04 $ long channel to cut its leak from the boosted gate
 
 * kick pulse delay
 XAP1 late1 float_row VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.2184 as=0.2184 pd=1.88 ps=1.88
@@ -45,7 +45,7 @@ XGN2 tie_b float_row tie_n VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.43
 XGN1 tie_n late VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.231 as=0.4368 pd=1.39 ps=2.72
 
 * P1 turn-off kick and gate tie
-XKICK P1_GATE kick_b VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=2.08 as=2.08 pd=9.04 ps=9.04 $ long channel to cut its leak from the boosted gate
+XKICK P1_GATE kick_b VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.25 nf=4 ad=2.08 as=2.08 pd=9.04 ps=9.04 $ long channel to cut its leak from the boosted gate
 XTIE P1_GATE tie_b WWL VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.2184 as=0.2184 pd=1.88 ps=1.88
 
 * N1 gate, held low while enabled or floating
@@ -63,10 +63,10 @@ XCW VSS WWL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.52 as=0.52 pd=3.04 ps
 
 * header inverter
 XRIP header_off HEADER_B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.4368 as=0.4368 pd=2.72 ps=2.72
-XRIN header_off HEADER_B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.52 as=0.52 pd=3.04 ps=3.04 $ sized like the float path, because the header's release starts the cells' recovery
+XRIN header_off HEADER_B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.52 as=0.52 pd=3.04 ps=3.04 $ sized like the float path, because the header's release starts the cells' recovery
 
 * cell supply header
-XHDR VVDD header_off VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=2.08 as=2.08 pd=9.04 ps=9.04 $ weak enough for the collapse, strong enough to restore the cells within the write time
+XHDR VVDD header_off VDD VDD sky130_fd_pr__pfet_01v8 w=16 nf=4 l=0.15 ad=2.08 as=2.08 pd=9.04 ps=9.04 $ weak enough for the collapse, strong enough to restore the cells within the write time
 
 * RWL buffer
 XWIP RWL RWL_B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=1.04 as=1.04 pd=5.04 ps=5.04
