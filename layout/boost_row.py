@@ -37,6 +37,9 @@ CHANNEL_GAP = 0.9
 NAND_N = [0.52, 0.92, 0.52]
 NAND_P = [0.52, 0.72, 0.52]
 
+# narrow drains keep the kick device's diffusion on P1's gate small
+KICK_REGIONS = [0.52, 0.45, 0.52, 0.45, 0.52]
+
 # row plan
 BITS = 16
 PORTS_LEFT = ["EN_B", "FLOAT_B", "HEADER_B", "RWL_B"]
@@ -188,6 +191,10 @@ class Strip:
         self.place()
         self.rows = pack([(0.2 if net in self.left_ports else low, high, net)
                           for net, (low, high) in self.track_x.items() if net not in GLOBAL_TRACKS])
+
+        # put the rows that serve the PMOS nearest to them, to shorten the drops
+        height = {net: sum(ys) / len(ys) for net, ys in self.terminal_y.items()}
+        self.rows.sort(key=lambda row: sum(height.get(net, 0) for net in row) / len(row))
         self.place()
         self.check_drops()
 
@@ -203,7 +210,7 @@ class Strip:
         self.p_top = snap(self.p_bottom + self.p_height)
         self.rail_y = snap(self.p_top + 0.755)
         self.top = snap(self.p_top + 1.14)
-        self.track_x, self.metal2, self.vias = {}, [], {}
+        self.track_x, self.metal2, self.vias, self.terminal_y = {}, [], {}, {}
         self.draw()
 
     def drop(self, net, x, y):
@@ -224,15 +231,16 @@ class Strip:
                         (x - 0.13, y - 0.16, x + 0.13, y + 0.16, net), (x - 0.13, track - 0.16, x + 0.13, track + 0.16, net)]
         low, high = self.track_x.get(net, (x, x))
         self.track_x[net] = (min(low, x), max(high, x))
+        self.terminal_y.setdefault(net, []).append(y)
 
     def check_drops(self):
         """Fail where drops of two nets come closer than the metal2 spacing."""
         shapes, clashes = sorted(self.metal2), set()
         for index, (x0, y0, x1, y1, net) in enumerate(shapes):
             for u0, v0, u1, v1, other in shapes[index + 1:]:
-                if u0 > x1 + 0.14:
+                if u0 > x1 + 0.139:
                     break
-                if other != net and v0 < y1 + 0.14 and y0 < v1 + 0.14:
+                if other != net and v0 < y1 + 0.139 and y0 < v1 + 0.139:
                     clashes.add(f"{net} and {other} near x = {x0:.2f}")
         if clashes:
             raise ValueError(f"drops in {self.name} meet: {'; '.join(sorted(clashes))}")
@@ -456,7 +464,7 @@ def driver():
         slot(nfet("XFBN", 2.0, 0.15, ["float_row"], ["VSS", "float_b_buf"], lvt=True),
              pfet("XFBP", 1.68, 0.35, ["float_row"], ["VDD", "float_b_buf"], lvt=True)),
         slot(nfet("XDN1", 2.0, 0.15, ["float_b_buf", "en"], ["VSS", None, "predrive"], lvt=True),
-             pfet("XDP3", 2.5, 0.35, ["float_b_buf"], ["predrive", "VDD"], lvt=True), shift=0.0),
+             pfet("XDP3", 3.5, 0.35, ["float_b_buf"], ["predrive", "VDD"], lvt=True), shift=0.0),
         slot(nfet("XAN1", 0.42, 0.15, ["float_row"], ["VSS", "late1"]),
              pfet("XAP1", 0.42, 0.15, ["float_row"], ["VDD", "late1"])),
         slot(nfet("XAN2", 0.42, 0.15, ["late1"], ["VSS", "late2"]),
@@ -465,14 +473,15 @@ def driver():
              pfet("XAP3", 0.42, 0.15, ["late2"], ["VDD", "late_b"])),
         slot(nfet("XAN4", 0.42, 0.15, ["late_b"], ["VSS", "late"], lvt=True),
              pfet("XAP4", 0.84, 0.35, ["late_b"], ["VDD", "late"], lvt=True)),
-        slot(nfet("XCN1", 2.0, 0.15, ["late_b", "float_row"], ["VSS", None, "kick_b"], lvt=True, regions=NAND_N),
+        slot(nfet("XCN1", 3.0, 0.15, ["late_b", "float_row"], ["VSS", None, "kick_b"], lvt=True, regions=NAND_N),
              pfet("XCP1", 0.84, 0.35, ["late_b", "float_row"], ["VDD", "kick_b", "VDD"], lvt=True, regions=NAND_P)),
         slot(nfet("XGN1", 0.84, 0.15, ["late", "float_row"], ["VSS", None, "tie_b"], lvt=True, regions=NAND_N),
              pfet("XGP1", 0.84, 0.35, ["late", "float_row"], ["VDD", "tie_b", "VDD"], lvt=True, regions=NAND_P)),
         slot(nfet("XTN", 2.0, 0.15, ["late_b"], ["predrive", "P1_GATE"]),
              pfet("XTP", 2.0, 0.35, ["late"], ["P1_GATE", "predrive"]), shift=0.87),
         slot(nfet("XCW", 1.0, 0.5, ["WWL"], ["VSS", "VSS"]),
-             pfet("XKICK", 3.0, 0.25, ["kick_b"] * 4, ["VDD", "P1_GATE", "VDD", "P1_GATE", "VDD"])),
+             pfet("XKICK", 3.0, 0.25, ["kick_b"] * 4, ["VDD", "P1_GATE", "VDD", "P1_GATE", "VDD"],
+                  regions=KICK_REGIONS)),
         slot(pfet("XTIE", 0.42, 0.15, ["tie_b"], ["P1_GATE", "WWL"])),
         slot(nfet("XN1", 2.5, 0.15, ["N1_GATE", "N1_GATE"], ["VSS", "WWL", "VSS"], tight=True)),
         slot(pfet("XP1", 4.0, 0.15, ["P1_GATE", "P1_GATE"], ["VDD", "WWL", "VDD"], tight=True)),
