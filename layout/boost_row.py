@@ -228,7 +228,8 @@ class Strip:
             square(cell, "met1", x, track, 0.32, 0.26)
             self.vias.setdefault((net, track), []).append(x)
         self.metal2 += [(x - half, min(y, track), x + half, max(y, track), net),
-                        (x - 0.13, y - 0.16, x + 0.13, y + 0.16, net), (x - 0.13, track - 0.16, x + 0.13, track + 0.16, net)]
+                        (x - 0.13, y - 0.16, x + 0.13, y + 0.16, net),
+                        (x - 0.13, track - 0.16, x + 0.13, track + 0.16, net)]
         low, high = self.track_x.get(net, (x, x))
         self.track_x[net] = (min(low, x), max(high, x))
         self.terminal_y.setdefault(net, []).append(y)
@@ -356,9 +357,8 @@ def slot(*devices, shift=None):
 class Bitcell:
     """The 8T cell: one diffusion for the pass devices and pull-downs, the PMOS pair above it, the read stack beside.
 
-    The read stack's VSS contact sits on the cell's edge, so two mirrored cells share it.
-
-    Both pass gates contact the WWL track just under the diffusion, so WWL needs no drop in the cell.
+    Both pass gates contact the WWL track just under the diffusion, so WWL needs no drop in the cell. The read
+    stack's VSS contact sits on the cell's edge and is shared with the mirrored neighbour.
     """
 
     def __init__(self):
@@ -401,7 +401,8 @@ class Bitcell:
         for x, y in ((gate_x[2], q_y), (gate_x[1], qb_y)):
             poly_contact(cell, x, y)
 
-        # Shift the read gate's contact inwards and join its implant cut with the mirrored cell's, to clear the neighbour's.
+        # Shift the read gate's contact inwards and merge its poly cut with the mirrored cell's, to clear the
+        # neighbour's contact.
         read_pad_x = read_x[1] - 0.09
         poly_contact(cell, read_pad_x, q_y)
         box(cell, "npc", read_pad_x, q_y - 0.185, self.width, q_y + 0.185)
