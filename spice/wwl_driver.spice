@@ -6,21 +6,21 @@ XEIP en EN_B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=1.3 as=1.3 pd=6
 XEIN en EN_B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.78 as=0.78 pd=4.04 ps=4.04
 
 * row float inverters
-XFIP float_row FLOAT_B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 ad=1.82 as=1.82 pd=8.04 ps=8.04
-XFIN float_row FLOAT_B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=1.04 as=1.04 pd=5.04 ps=5.04
+XFIP float_row FLOAT_B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 ad=1.82 as=1.82 pd=8.04 ps=8.04 $ float_row carries the row's largest fanout, and its rise starts the kick
+XFIN float_row FLOAT_B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=1.04 as=1.04 pd=5.04 ps=5.04 $ float_row's fall starts N1's gate on the restore
 XFBP float_b_buf float_row VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.8736 as=0.8736 pd=4.4 ps=4.4
-XFBN float_b_buf float_row VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=1.04 as=1.04 pd=5.04 ps=5.04
+XFBN float_b_buf float_row VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=1.04 as=1.04 pd=5.04 ps=5.04 $ float_b_buf's fall frees the predriver to lift P1's gate
 
 * P1 predriver
 XDP1 predrive en VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.4368 as=0.4368 pd=2.72 ps=2.72
-XDP3 predrive float_b_buf VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 ad=1.82 as=1.82 pd=8.04 ps=8.04
+XDP3 predrive float_b_buf VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 ad=1.82 as=1.82 pd=8.04 ps=8.04 $ lifts P1's gate through the transmission gate early in the float
 XDN2 predrive en drive_n VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=1.04 as=0.55 pd=5.04 ps=2.55
 XDN1 drive_n float_b_buf VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.55 as=1.04 pd=2.55 ps=5.04
 
 * P1 gate transmission gate
 * The gate is released by the delayed float, not by FLOAT, so the predriver helps the kick lift P1's gate.
 XTN predrive late_b P1_GATE VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=1.04 as=1.04 pd=5.04 ps=5.04
-XTP predrive late P1_GATE VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=1.04 as=1.04 pd=5.04 ps=5.04 $ long channel to cut its leak from the boosted gate
+XTP predrive late P1_GATE VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=1.04 as=1.04 pd=5.04 ps=5.04 $ long channel to cut its leak from the boosted gate, 2 um to pass the predriver's high level
 
 * kick pulse delay
 XAP1 late1 float_row VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.2184 as=0.2184 pd=1.88 ps=1.88
@@ -35,7 +35,7 @@ XAN4 late late_b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.2184 as=
 * kick gate
 XCP1 kick_b float_row VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.3024 as=0.4368 pd=1.56 ps=2.72
 XCP2 kick_b late_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.3024 as=0.4368 pd=1.56 ps=2.72
-XCN2 kick_b float_row kick_n VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=1.56 as=1.38 pd=7.04 ps=3.92
+XCN2 kick_b float_row kick_n VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=1.56 as=1.38 pd=7.04 ps=3.92 $ kick_b drives 3 um2 of kick gate
 XCN1 kick_n late_b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=1.38 as=1.56 pd=3.92 ps=7.04
 
 * tie gate
@@ -45,7 +45,7 @@ XGN2 tie_b float_row tie_n VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.43
 XGN1 tie_n late VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.3864 as=0.4368 pd=1.76 ps=2.72
 
 * P1 turn-off kick and gate tie
-XKICK P1_GATE kick_b VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.25 nf=4 ad=2.7 as=4.68 pd=13.8 ps=21.12 $ long channel to cut its leak from the boosted gate
+XKICK P1_GATE kick_b VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.25 nf=4 ad=2.7 as=4.68 pd=13.8 ps=21.12 $ long channel to cut its leak from the boosted gate, four fingers on narrow drains to lift P1's gate early with little diffusion on it
 XTIE P1_GATE tie_b WWL VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.2184 as=0.2184 pd=1.88 ps=1.88
 
 * N1 gate, held low while enabled or floating
@@ -63,10 +63,10 @@ XCW VSS WWL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.52 as=0.52 pd=3.04 ps
 
 * header inverter
 XRIP header_off HEADER_B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.4368 as=0.4368 pd=2.72 ps=2.72
-XRIN header_off HEADER_B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=1.3 as=1.3 pd=6.04 ps=6.04 $ sized like the float path, because the header's release starts the cells' recovery
+XRIN header_off HEADER_B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=1.3 as=1.3 pd=6.04 ps=6.04 $ the header's release starts the cells' recovery, so it turns on fast
 
 * cell supply header
-XHDR VVDD header_off VDD VDD sky130_fd_pr__pfet_01v8 w=16 nf=4 l=0.15 ad=5.76 as=7.04 pd=18.88 ps=27.52 $ weak enough for the collapse, strong enough to restore the cells within the write time
+XHDR VVDD header_off VDD VDD sky130_fd_pr__pfet_01v8 w=16 nf=4 l=0.15 ad=5.76 as=7.04 pd=18.88 ps=27.52 $ off through the collapse, so four fingers speed the cells' recovery without a shallower collapse
 
 * RWL buffer
 XWIP RWL RWL_B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=1.04 as=1.04 pd=5.04 ps=5.04
