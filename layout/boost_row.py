@@ -173,7 +173,7 @@ class Strip:
     """Columns of devices above a shared rail and track plan, wired through one channel of tracks.
 
     Every diffusion faces the channel, so the rails take the long straps in li and the drops stay short. A column
-    holds an NMOS, a PMOS or both, and joins their gates when both have the same single input.
+    holds an NMOS, a PMOS or both, and joins their gates when both have the same inputs in the same order.
     """
 
     def __init__(self, name, slots, left_ports=(), right_margin=0.0, band_margin=0.0, tap_inset=0.0,
@@ -235,7 +235,10 @@ class Strip:
         self.terminal_y.setdefault(net, []).append(y)
 
     def check_drops(self):
-        """Fail where drops of two nets come closer than the metal2 spacing."""
+        """Fail where drops of two nets come closer than the metal2 spacing.
+
+        The test allows 0.139 um, so that pads exactly 0.14 um apart pass despite rounding.
+        """
         shapes, clashes = sorted(self.metal2), set()
         for index, (x0, y0, x1, y1, net) in enumerate(shapes):
             for u0, v0, u1, v1, other in shapes[index + 1:]:
