@@ -26,11 +26,19 @@ SLOT_MARGIN = 0.15
 
 # vertical plan of every strip
 RAIL_Y = 0.325
-GLOBAL_TRACKS = {"WWL": 1.2, "RWL": 2.1, "VVDD": 2.56}
+GLOBAL_TRACKS = {"VVDD": 0.9, "RWL": 1.4, "WWL": 2.4}
+WWL_Y = GLOBAL_TRACKS["WWL"]
 N_BOTTOM = 2.95
 TRACK_PITCH = 0.46
 TRACK_WIDTH = 0.26
 CHANNEL_GAP = 0.9
+
+# NAND gates, with both gates of the NMOS stack under those of the PMOS pair
+NAND_N = [0.52, 0.92, 0.52]
+NAND_P = [0.52, 0.72, 0.52]
+
+# narrow drains keep the kick device's diffusion on P1's gate small
+KICK_REGIONS = [0.52, 0.45, 0.52, 0.45, 0.52]
 
 # row plan
 BITS = 16
@@ -71,12 +79,15 @@ def poly_contact(cell, x, y):
 class Device:
     """One MOS of one or more gates on a single diffusion, left to right."""
 
-    def __init__(self, name, kind, width, length, gates, nodes, lvt=False, tight=False):
+    def __init__(self, name, kind, width, length, gates, nodes, lvt=False, tight=False, regions=None):
         assert len(nodes) == len(gates) + 1
         self.name, self.kind, self.width, self.length = name, kind, width, length
         self.gates, self.nodes, self.lvt, self.tight = gates, nodes, lvt, tight
+        self.fixed = regions
 
     def regions(self):
+        if self.fixed:
+            return self.fixed
         if self.tight:
             return [TIGHT_REGION] * len(self.nodes)
         inner = [INNER_REGION if node else STACK_REGION for node in self.nodes[1:-1]]
@@ -88,12 +99,13 @@ class Device:
     def layout(self, x0):
         """Gate centres and node contact positions from the diffusion's left edge."""
         regions = self.regions()
-        gate_x, node_x = [], [x0 + regions[0] / 2 if self.tight else x0 + END_REGION - CONTACT_GAP]
+        centred = self.tight or self.fixed
+        gate_x, node_x = [], [x0 + regions[0] / 2 if centred else x0 + END_REGION - CONTACT_GAP]
         x = x0 + regions[0]
         for index, region in enumerate(regions[1:]):
             gate_x.append(x + self.length / 2)
             x += self.length
-            last = index == len(self.gates) - 1 and not self.tight
+            last = index == len(self.gates) - 1 and not centred
             node_x.append(x + CONTACT_GAP if last else x + region / 2)
             x += region
         return gate_x, node_x
@@ -158,49 +170,84 @@ def mos(cell, device, x0, y0, gate_pads=True):
 
 
 class Strip:
-    """Slots of devices above a shared rail and track plan, wired through one channel of tracks.
+    """Columns of devices above a shared rail and track plan, wired through one channel of tracks.
 
-    Every diffusion faces the channel, so the rails take the long straps in li and the drops stay short.
+    Every diffusion faces the channel, so the rails take the long straps in li and the drops stay short. A column
+    holds an NMOS, a PMOS or both, and joins their gates when both have the same inputs in the same order.
     """
 
-    def __init__(self, name, slots, rows, bitlines=(), left_ports=(), right_margin=0.0, band_margin=0.0,
-                 tap_inset=0.0, left_margin=0.0):
-        self.cell, self.name = gdstk.Cell(name), name
-        self.slots, self.rows, self.bitlines, self.left_ports = slots, rows, set(bitlines), set(left_ports)
-        self.local_nets = [net for row in rows for net in row]
+    def __init__(self, name, slots, left_ports=(), right_margin=0.0, band_margin=0.0, tap_inset=0.0,
+                 left_margin=0.0):
+        self.name, self.slots, self.left_ports = name, slots, set(left_ports)
         self.right_margin, self.band_margin, self.tap_inset = right_margin, band_margin, tap_inset
         self.left_margin = left_margin
         devices = [device for slot in slots for device in slot["devices"]]
         self.n_height = max(device.width for device in devices if device.kind == "n")
         self.p_height = max(device.width for device in devices if device.kind == "p")
         self.n_top = snap(N_BOTTOM + self.n_height)
+
+        # place once to learn each track's span, then pack the tracks into rows
+        self.rows = [[]]
+        self.place()
+        self.rows = pack([(0.2 if net in self.left_ports else low, high, net)
+                          for net, (low, high) in self.track_x.items() if net not in GLOBAL_TRACKS])
+
+        # put the rows that serve the PMOS nearest to them, to shorten the drops
+        height = {net: sum(ys) / len(ys) for net, ys in self.terminal_y.items()}
+        self.rows.sort(key=lambda row: sum(height.get(net, 0) for net in row) / len(row))
+        self.place()
+        self.check_drops()
+
+    def place(self):
+        self.cell = gdstk.Cell(self.name)
         self.track_y = dict(GLOBAL_TRACKS)
         first = N_BOTTOM + self.n_height + CHANNEL_GAP
-        for index, row in enumerate(rows):
+        for index, row in enumerate(self.rows):
             for net in row:
                 self.track_y[net] = snap(first + index * TRACK_PITCH)
-        last = first + (len(rows) - 1) * TRACK_PITCH
+        last = first + (len(self.rows) - 1) * TRACK_PITCH
         self.p_bottom = snap(last + CHANNEL_GAP)
         self.p_top = snap(self.p_bottom + self.p_height)
         self.rail_y = snap(self.p_top + 0.755)
         self.top = snap(self.p_top + 1.14)
-        self.track_x = {}
-        self.pins = {}
+        self.track_x, self.metal2, self.vias, self.terminal_y = {}, [], {}, {}
         self.draw()
 
     def drop(self, net, x, y):
-        """Take one terminal to its track or bitline."""
+        """Take one terminal to its track."""
         cell = self.cell
-        if net in self.bitlines:
-            self.pins.setdefault(net, x)
-            return
-        track = self.track_y[net]
+        track = self.track_y.get(net, y)
         half = 0.07 if abs(y - track) > 0.8 else 0.13
         box(cell, "met2", x - half, min(y, track), x + half, max(y, track))
-        square(cell, "via", x, track, 0.15)
-        square(cell, "met2", x, track, 0.26, 0.32)
+        near = [other for other in self.vias.get((net, track), []) if abs(other - x) < 0.35]
+        if near:
+            box(cell, "met2", min(near[0], x) - 0.13, track - 0.16, max(near[0], x) + 0.13, track + 0.16)
+        else:
+            square(cell, "via", x, track, 0.15)
+            square(cell, "met2", x, track, 0.26, 0.32)
+            square(cell, "met1", x, track, 0.32, 0.26)
+            self.vias.setdefault((net, track), []).append(x)
+        self.metal2 += [(x - half, min(y, track), x + half, max(y, track), net),
+                        (x - 0.13, y - 0.16, x + 0.13, y + 0.16, net),
+                        (x - 0.13, track - 0.16, x + 0.13, track + 0.16, net)]
         low, high = self.track_x.get(net, (x, x))
         self.track_x[net] = (min(low, x), max(high, x))
+        self.terminal_y.setdefault(net, []).append(y)
+
+    def check_drops(self):
+        """Fail where drops of two nets come closer than the metal2 spacing.
+
+        The test allows 0.139 um, so that pads exactly 0.14 um apart pass despite rounding.
+        """
+        shapes, clashes = sorted(self.metal2), set()
+        for index, (x0, y0, x1, y1, net) in enumerate(shapes):
+            for u0, v0, u1, v1, other in shapes[index + 1:]:
+                if u0 > x1 + 0.139:
+                    break
+                if other != net and v0 < y1 + 0.139 and y0 < v1 + 0.139:
+                    clashes.add(f"{net} and {other} near x = {x0:.2f}")
+        if clashes:
+            raise ValueError(f"drops in {self.name} meet: {'; '.join(sorted(clashes))}")
 
     def strap(self, node, x, bottom, top, kind):
         """Tie a diffusion node to its rail in li."""
@@ -215,47 +262,48 @@ class Strip:
         cell = self.cell
         x = SLOT_MARGIN + self.left_margin
         for slot in self.slots:
-            devices = slot["devices"]
-            span = max(device.span() for device in devices)
-            paired = len(devices) == 2
+            devices, shift = slot["devices"], slot["shift"]
+            span = max(device.span() + ((shift or 0) if device.kind == "p" else 0) for device in devices)
+            joined = len(devices) == 2 and devices[0].gates == devices[1].gates
+            gates = []
             for device in devices:
-                offset = x + (span - device.span()) / 2
+                if shift is None:
+                    offset = x + (span - device.span()) / 2
+                else:
+                    offset = x + (shift if device.kind == "p" else 0)
                 y0 = self.n_top - device.width if device.kind == "n" else self.p_bottom + device.width
-                terminals = mos(cell, device, offset, y0, gate_pads=not paired)
+                gates = list(zip(device.layout(offset)[0], device.gates))
+                terminals = mos(cell, device, offset, y0, gate_pads=not joined)
                 for net, tx, ty, what, extent in terminals:
                     if net in ("VSS", "VDD") and what == "diff":
                         self.strap(net, tx, extent[0], extent[1], device.kind)
                         continue
                     via_stack(cell, tx, ty)
                     self.drop(net, tx, ty)
-            if paired:
-                self.join_gates(devices, x + span / 2)
+            if joined:
+                length = min(device.length for device in devices)
+                for gate_x, net in gates:
+                    self.join_gate(net, gate_x, length)
             x += span + 2 * SLOT_MARGIN
         self.width = snap(x - SLOT_MARGIN + self.right_margin)
         self.draw_tracks()
         self.draw_bands()
 
-    def join_gates(self, devices, x):
-        """Run one gate from the NMOS to the PMOS of an inverter, contacted on its input track."""
-        length = devices[0].length
-        assert all(device.length == length for device in devices)
-        net = devices[0].gates[0]
+    def join_gate(self, net, x, length):
+        """Run one gate from the NMOS to the PMOS above it, contacted on its input track."""
         box(self.cell, "poly", x - length / 2, self.n_top, x + length / 2, self.p_bottom)
-        track = self.track_y[net]
+        track = self.track_y.get(net, (self.n_top + self.p_bottom) / 2)
         poly_contact(self.cell, x, track)
         via_stack(self.cell, x, track, metal2=False)
         low, high = self.track_x.get(net, (x, x))
         self.track_x[net] = (min(low, x), max(high, x))
 
     def draw_tracks(self):
-        """Draw the channel's tracks, failing where two nets of one row come too close."""
+        """Draw the channel's tracks."""
         for row in self.rows:
-            spans = sorted((0.2 if net in self.left_ports else self.track_x[net][0], self.track_x[net][1], net)
-                           for net in row)
-            for (_, high, net), (low, _, other) in zip(spans, spans[1:]):
-                if low - high < 0.6:
-                    raise ValueError(f"tracks {net} and {other} of {self.name} overlap")
-            for low, high, net in spans:
+            for net in row:
+                low, high = self.track_x[net]
+                low = 0.2 if net in self.left_ports else low
                 y = self.track_y[net]
                 box(self.cell, "met1", low - 0.2, y - TRACK_WIDTH / 2, high + 0.2, y + TRACK_WIDTH / 2)
 
@@ -271,6 +319,21 @@ class Strip:
         tie_row(cell, 0.3, width - self.tap_inset, self.rail_y, 0, width)
 
 
+def pack(spans):
+    """Share rows between tracks that keep 0.6 um apart, longest tracks first."""
+    rows, ends = [], []
+    for low, high, net in sorted(spans, key=lambda span: span[0] - span[1]):
+        for index, row in enumerate(rows):
+            if all(low - other_high >= 0.6 or other_low - high >= 0.6 for other_low, other_high in ends[index]):
+                row.append(net)
+                ends[index].append((low, high))
+                break
+        else:
+            rows.append([net])
+            ends.append([(low, high)])
+    return rows
+
+
 def tie_row(cell, x0, x1, y, rail_x0, rail_x1):
     """Contacts along a tap strip, with its li and met1 rail."""
     box(cell, "li", rail_x0, y - 0.165, rail_x1, y + 0.165)
@@ -282,86 +345,152 @@ def tie_row(cell, x0, x1, y, rail_x0, rail_x1):
         square(cell, "mcon", start + index * 0.68, y, 0.17)
 
 
-def nfet(name, width, length, gates, nodes, lvt=False, tight=False):
-    return Device(name, "n", width, length, gates, nodes, lvt, tight)
+def nfet(name, width, length, gates, nodes, lvt=False, tight=False, regions=None):
+    return Device(name, "n", width, length, gates, nodes, lvt, tight, regions)
 
 
-def pfet(name, width, length, gates, nodes, lvt=False, tight=False):
-    return Device(name, "p", width, length, gates, nodes, lvt, tight)
+def pfet(name, width, length, gates, nodes, lvt=False, tight=False, regions=None):
+    return Device(name, "p", width, length, gates, nodes, lvt, tight, regions)
 
 
-def slot(*devices):
-    return {"devices": list(devices)}
+def slot(*devices, shift=None):
+    return {"devices": list(devices), "shift": shift}
 
 
-def bitcell():
-    """The 8T cell, with its write pass devices mirrored about the centre."""
-    slots = [
-        slot(nfet("XAQ", 0.42, 0.15, ["WWL"], ["WBL", "Q"])),
-        slot(nfet("XNQ", 0.42, 0.15, ["QB"], ["VSS", "Q"]), pfet("XPQ", 0.42, 0.15, ["QB"], ["VVDD", "Q"])),
-        slot(nfet("XRW", 0.42, 0.15, ["RWL", "Q"], ["RBL", None, "VSS"])),
-        slot(nfet("XNQB", 0.42, 0.15, ["Q"], ["QB", "VSS"]), pfet("XPQB", 0.42, 0.15, ["Q"], ["QB", "VVDD"])),
-        slot(nfet("XAQB", 0.42, 0.15, ["WWL"], ["QB", "WBLX"])),
-    ]
-    return Strip("bitcell", slots, [["QB"], ["Q"]], bitlines=["WBL", "WBLX", "RBL"])
+class Bitcell:
+    """The 8T cell: one diffusion for the pass devices and pull-downs, the PMOS pair above it, the read stack beside.
+
+    Both pass gates contact the WWL track just under the diffusion, so WWL needs no drop in the cell. The read
+    stack's VSS contact sits on the cell's edge and is shared with the mirrored neighbour.
+    """
+
+    def __init__(self):
+        self.cell, self.name, self.pins = gdstk.Cell("bitcell"), "bitcell", {}
+        cell = self.cell
+        core = nfet("XAQ", 0.42, 0.15, ["WWL", "QB", "Q", "WWL"], ["WBL", "Q", "VSS", "QB", "WBLX"],
+                    regions=[0.29, 0.29, 0.35, 0.29, 0.29])
+        pair = pfet("XPQ", 0.42, 0.15, ["QB", "Q"], ["Q", "VVDD", "QB"], regions=[0.29, 0.35, 0.29])
+        read = nfet("XRW", 0.42, 0.15, ["RWL", "Q"], ["RBL", None, "VSS"], regions=[0.29, 0.29, 0.29])
+        bottom, top = N_BOTTOM, N_BOTTOM + core.width
+        qb_y, q_y = snap(top + 0.4), snap(top + 1.05)
+        self.p_bottom = snap(q_y + 0.4)
+        self.p_top = snap(self.p_bottom + pair.width)
+        self.rail_y, self.top = snap(self.p_top + 0.755), snap(self.p_top + 1.14)
+        centre, p_centre = (bottom + top) / 2, (self.p_bottom + self.p_top) / 2
+
+        # place the devices
+        start = SLOT_MARGIN
+        read_start = start + core.span() + 0.3
+        self.width = snap(read_start + read.span() - 0.145)
+        nodes = {}
+        for device, x0, y0 in ((core, start, bottom), (pair, start + 0.44, self.p_top), (read, read_start, bottom)):
+            for net, x, y, what, extent in mos(cell, device, x0, y0, gate_pads=False):
+                nodes.setdefault((device.kind, net), []).append(x)
+        gate_x, _ = core.layout(start)
+        read_x, _ = read.layout(read_start)
+        q_x, qb_x = nodes[("n", "Q")][0], nodes[("n", "QB")][0]
+        vss_x, read_vss_x = nodes[("n", "VSS")]
+
+        # contact both pass gates on the WWL track
+        for x in (gate_x[0], gate_x[3]):
+            box(cell, "poly", x - 0.075, WWL_Y, x + 0.075, bottom)
+            poly_contact(cell, x, WWL_Y)
+            via_stack(cell, x, WWL_Y, metal2=False)
+
+        # cross-couple the inverters
+        for x in gate_x[1:3]:
+            box(cell, "poly", x - 0.075, top, x + 0.075, self.p_bottom)
+        box(cell, "poly", read_x[1] - 0.075, top, read_x[1] + 0.075, q_y)
+        for x, y in ((gate_x[2], q_y), (gate_x[1], qb_y)):
+            poly_contact(cell, x, y)
+
+        # Shift the read gate's contact inwards and merge its poly cut with the mirrored cell's, to clear the
+        # neighbour's contact.
+        read_pad_x = read_x[1] - 0.09
+        poly_contact(cell, read_pad_x, q_y)
+        box(cell, "npc", read_pad_x, q_y - 0.185, self.width, q_y + 0.185)
+        box(cell, "li", q_x - 0.165, q_y - 0.085, read_pad_x, q_y + 0.085)
+        box(cell, "li", gate_x[1], qb_y - 0.085, qb_x + 0.165, qb_y + 0.085)
+        for x, y in ((q_x, q_y), (qb_x, qb_y)):
+            square(cell, "mcon", x, y, 0.17)
+            square(cell, "met1", x, y, 0.26, 0.32)
+            via_stack(cell, x, centre, metal2=False)
+            via_stack(cell, x, p_centre, metal2=False)
+            box(cell, "met1", x - 0.07, centre, x + 0.07, p_centre)
+
+        # read wordline on its track
+        box(cell, "poly", read_x[0] - 0.075, GLOBAL_TRACKS["RWL"], read_x[0] + 0.075, bottom)
+        poly_contact(cell, read_x[0], GLOBAL_TRACKS["RWL"])
+        via_stack(cell, read_x[0], GLOBAL_TRACKS["RWL"], metal2=False)
+
+        # bitlines, rails and the cell supply
+        for net in ("WBL", "WBLX", "RBL"):
+            self.pins[net] = nodes[("n", net)][0]
+            via_stack(cell, self.pins[net], centre)
+        for x in (vss_x, read_vss_x):
+            box(cell, "li", x - 0.085, RAIL_Y - 0.165, x + 0.085, top - 0.1)
+        vvdd_x = nodes[("p", "VVDD")][0]
+        via_stack(cell, vvdd_x, p_centre)
+        box(cell, "met2", vvdd_x - 0.07, GLOBAL_TRACKS["VVDD"], vvdd_x + 0.07, p_centre)
+        square(cell, "via", vvdd_x, GLOBAL_TRACKS["VVDD"], 0.15)
+        square(cell, "met2", vvdd_x, GLOBAL_TRACKS["VVDD"], 0.26, 0.32)
+        self.draw_bands(bottom, top)
+
+    def draw_bands(self, bottom, top):
+        cell, width = self.cell, self.width
+        box(cell, "nsdm", 0, bottom - 0.125, width, top + 0.125)
+        box(cell, "psdm", 0, self.p_bottom - 0.125, width, self.p_top + 0.3)
+        box(cell, "nwell", 0, self.p_bottom - 0.3, width, self.top)
+        box(cell, "nsdm", 0, self.p_top + 0.3, width, self.top - 0.055)
+        box(cell, "tap", 0.3, self.p_top + 0.55, width - 0.3, self.p_top + 0.96)
+        tie_row(cell, 0.3, width - 0.3, self.rail_y, 0, width)
 
 
 def driver():
     """The WWL driver and header, inputs at the left and the final stage next to the cells.
 
-    A series pair is drawn as one stack on a shared diffusion and named after its rail-side device.
+    A series pair is drawn as one stack on a shared diffusion and named after its rail-side device, and so are
+    two parallel devices on a shared drain.
     """
     slots = [
-        slot(pfet("XRIP", 0.84, 0.35, ["HEADER_B"], ["VDD", "header_off"], lvt=True)),
-        slot(nfet("XRIN", 1.0, 0.15, ["HEADER_B"], ["VSS", "header_off"], lvt=True)),
-        slot(pfet("XHDR", 4.0, 0.15, ["header_off"], ["VDD", "VVDD"])),
-        slot(nfet("XWIN", 1.0, 0.15, ["RWL_B"], ["VSS", "RWL"]),
-             pfet("XWIP", 2.0, 0.15, ["RWL_B"], ["VDD", "RWL"])),
-        slot(pfet("XEIP", 2.5, 0.35, ["EN_B"], ["VDD", "en"], lvt=True)),
-        slot(nfet("XEIN", 1.5, 0.15, ["EN_B"], ["VSS", "en"], lvt=True)),
-        slot(pfet("XFIP", 2.5, 0.35, ["FLOAT_B"], ["VDD", "float_row"], lvt=True)),
-        slot(nfet("XFIN", 1.0, 0.15, ["FLOAT_B"], ["VSS", "float_row"], lvt=True)),
-        slot(pfet("XFBP", 1.68, 0.35, ["float_row"], ["VDD", "float_b_buf"], lvt=True)),
-        slot(nfet("XFBN", 1.0, 0.15, ["float_row"], ["VSS", "float_b_buf"], lvt=True)),
-        slot(pfet("XDP1", 0.84, 0.35, ["en"], ["VDD", "predrive"], lvt=True)),
-        slot(pfet("XDP3", 2.5, 0.35, ["float_b_buf"], ["VDD", "predrive"], lvt=True)),
-        slot(nfet("XDN1", 2.0, 0.15, ["float_b_buf", "en"], ["VSS", None, "predrive"], lvt=True)),
+        slot(nfet("XWIN", 1.0, 0.15, ["RWL_B"], ["VSS", "RWL"]), pfet("XWIP", 2.0, 0.15, ["RWL_B"], ["VDD", "RWL"])),
+        slot(nfet("XRIN", 2.5, 0.15, ["HEADER_B"], ["VSS", "header_off"], lvt=True),
+             pfet("XRIP", 0.84, 0.35, ["HEADER_B"], ["VDD", "header_off"], lvt=True)),
+        slot(pfet("XHDR", 4.0, 0.15, ["header_off"] * 4, ["VDD", "VVDD", "VDD", "VVDD", "VDD"])),
+        slot(nfet("XEIN", 1.5, 0.15, ["EN_B"], ["VSS", "en"], lvt=True),
+             pfet("XEIP", 2.5, 0.35, ["EN_B"], ["VDD", "en"], lvt=True)),
+        slot(nfet("XFIN", 2.0, 0.15, ["FLOAT_B"], ["VSS", "float_row"], lvt=True),
+             pfet("XFIP", 3.5, 0.35, ["FLOAT_B"], ["VDD", "float_row"], lvt=True)),
+        slot(nfet("XBN1", 1.0, 0.15, ["en"], ["VSS", "N1_GATE"], lvt=True),
+             pfet("XBP2", 4.0, 0.35, ["float_row", "en"], ["VDD", None, "N1_GATE"], lvt=True)),
+        slot(nfet("XBN2", 0.42, 0.15, ["float_row"], ["VSS", "N1_GATE"], lvt=True),
+             pfet("XDP1", 0.84, 0.35, ["en"], ["VDD", "predrive"], lvt=True)),
+        slot(nfet("XFBN", 2.0, 0.15, ["float_row"], ["VSS", "float_b_buf"], lvt=True),
+             pfet("XFBP", 1.68, 0.35, ["float_row"], ["VDD", "float_b_buf"], lvt=True)),
+        slot(nfet("XDN1", 2.0, 0.15, ["float_b_buf", "en"], ["VSS", None, "predrive"], lvt=True),
+             pfet("XDP3", 3.5, 0.35, ["float_b_buf"], ["predrive", "VDD"], lvt=True), shift=0.0),
         slot(nfet("XAN1", 0.42, 0.15, ["float_row"], ["VSS", "late1"]),
              pfet("XAP1", 0.42, 0.15, ["float_row"], ["VDD", "late1"])),
         slot(nfet("XAN2", 0.42, 0.15, ["late1"], ["VSS", "late2"]),
              pfet("XAP2", 0.42, 0.15, ["late1"], ["VDD", "late2"])),
         slot(nfet("XAN3", 0.42, 0.15, ["late2"], ["VSS", "late_b"]),
              pfet("XAP3", 0.42, 0.15, ["late2"], ["VDD", "late_b"])),
-        slot(pfet("XAP4", 0.84, 0.35, ["late_b"], ["VDD", "late"], lvt=True)),
-        slot(nfet("XAN4", 0.42, 0.15, ["late_b"], ["VSS", "late"], lvt=True)),
-        slot(nfet("XTN", 2.0, 0.15, ["late_b"], ["predrive", "P1_GATE"])),
-        slot(pfet("XTP", 1.0, 0.35, ["late"], ["predrive", "P1_GATE"])),
-        slot(pfet("XCP1", 0.84, 0.35, ["float_row"], ["VDD", "kick_b"], lvt=True)),
-        slot(pfet("XCP2", 0.84, 0.35, ["late_b"], ["VDD", "kick_b"], lvt=True)),
-        slot(nfet("XCN1", 2.0, 0.15, ["late_b", "float_row"], ["VSS", None, "kick_b"], lvt=True)),
-        slot(pfet("XKICK", 4.0, 0.25, ["kick_b"], ["VDD", "P1_GATE"])),
-        slot(pfet("XGP1", 0.84, 0.35, ["float_row"], ["VDD", "tie_b"], lvt=True)),
-        slot(pfet("XGP2", 0.84, 0.35, ["late"], ["VDD", "tie_b"], lvt=True)),
-        slot(nfet("XGN1", 0.84, 0.15, ["late", "float_row"], ["VSS", None, "tie_b"], lvt=True)),
-        slot(pfet("XBP2", 4.0, 0.35, ["float_row", "en"], ["VDD", None, "N1_GATE"], lvt=True)),
-        slot(nfet("XBN1", 1.0, 0.15, ["en"], ["VSS", "N1_GATE"], lvt=True)),
-        slot(nfet("XBN2", 0.42, 0.15, ["float_row"], ["VSS", "N1_GATE"], lvt=True)),
+        slot(nfet("XAN4", 0.42, 0.15, ["late_b"], ["VSS", "late"], lvt=True),
+             pfet("XAP4", 0.84, 0.35, ["late_b"], ["VDD", "late"], lvt=True)),
+        slot(nfet("XCN1", 3.0, 0.15, ["late_b", "float_row"], ["VSS", None, "kick_b"], lvt=True, regions=NAND_N),
+             pfet("XCP1", 0.84, 0.35, ["late_b", "float_row"], ["VDD", "kick_b", "VDD"], lvt=True, regions=NAND_P)),
+        slot(nfet("XGN1", 0.84, 0.15, ["late", "float_row"], ["VSS", None, "tie_b"], lvt=True, regions=NAND_N),
+             pfet("XGP1", 0.84, 0.35, ["late", "float_row"], ["VDD", "tie_b", "VDD"], lvt=True, regions=NAND_P)),
+        slot(nfet("XTN", 2.0, 0.15, ["late_b"], ["predrive", "P1_GATE"]),
+             pfet("XTP", 2.0, 0.35, ["late"], ["P1_GATE", "predrive"]), shift=0.87),
+        slot(nfet("XCW", 1.0, 0.5, ["WWL"], ["VSS", "VSS"]),
+             pfet("XKICK", 3.0, 0.25, ["kick_b"] * 4, ["VDD", "P1_GATE", "VDD", "P1_GATE", "VDD"],
+                  regions=KICK_REGIONS)),
         slot(pfet("XTIE", 0.42, 0.15, ["tie_b"], ["P1_GATE", "WWL"])),
-        slot(nfet("XCW", 1.0, 0.5, ["WWL"], ["VSS", "VSS"])),
         slot(nfet("XN1", 2.5, 0.15, ["N1_GATE", "N1_GATE"], ["VSS", "WWL", "VSS"], tight=True)),
         slot(pfet("XP1", 4.0, 0.15, ["P1_GATE", "P1_GATE"], ["VDD", "WWL", "VDD"], tight=True)),
     ]
-    rows = [
-        ["header_off", "float_b_buf", "late_b", "N1_GATE"],
-        ["RWL_B", "late1", "kick_b"],
-        ["EN_B", "late2"],
-        ["FLOAT_B", "late"],
-        ["en"],
-        ["float_row"],
-        ["HEADER_B", "predrive", "tie_b"],
-        ["P1_GATE"],
-    ]
-    return Strip("wwl_driver", slots, rows, left_ports=PORTS_LEFT, right_margin=DRIVER_STRAP,
+    return Strip("wwl_driver", slots, left_ports=PORTS_LEFT, right_margin=DRIVER_STRAP,
                  band_margin=DRIVER_STRAP, tap_inset=0.3, left_margin=0.3)
 
 
@@ -372,7 +501,7 @@ def label(cell, text, layer, x, y):
 def boost_row():
     """The driver at the left and 16 cells to its right, mirrored in pairs."""
     library = gdstk.Library("ustboost", unit=1e-6, precision=1e-9)
-    drive, cell = driver(), bitcell()
+    drive, cell = driver(), Bitcell()
     top = gdstk.Cell("boost_row")
     for part in (drive.cell, cell.cell, top):
         library.add(part)
@@ -397,7 +526,8 @@ def boost_row():
     # run the row tracks to the right edge
     for net, y in GLOBAL_TRACKS.items():
         low = drive.track_x[net][0] if net in drive.track_x else start
-        box(top, "met1", low - 0.2, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
+        half = 0.07 if net == "WWL" else TRACK_WIDTH / 2
+        box(top, "met1", low - 0.2, y - half, right, y + half)
         label(top, net, "met1", right, y)
 
     # run the bitlines across the cells
