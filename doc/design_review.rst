@@ -190,3 +190,81 @@ below. Each was then run on the slice schematic, and both held.
        corner at 1.20 V, which at ss_cold puts the falling inputs about 1.0 ns after the edge at
        the pins) and ``make latch`` (setup and hold at ss_cold, tt and ff_hot). The
        controller's flow must take the hold time as its output hold requirement, not yet run.
+
+Review of the first slice
+-------------------------
+
+The first slice met every row on the schematic at every corner, and was then read as a design
+review reads a circuit: its netlists, benches and measurement code, and the waveforms of its runs
+at tt and ss_cold. The cases below continue the numbering. Each one is now a test, a row or a
+recorded run, and the figures name the run that gave them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - The overshoot was the highest WWL over the whole cycle, which is the glitch that N1's gate
+       couples into the floating line at the restore, not the boost. At tt and 1.20 V
+       (``boost``, schematic) it read 20.8% where the plateau during the boost was 18.3%, more
+       than the model's 1.5% tolerance.
+     - serious
+     - ``overshoot_pct`` is the highest WWL from the first data WBL at 50% to T2_DONE at 50%
+       (``rw`` ends it at HDR_OFF, ``core`` at FLOAT). ``peak_v`` stays the whole-cycle maximum,
+       and ``boost`` prints the glitch above the plateau (``restore_glitch_pct``).
+     - Measurement tests with a spike before, inside and after the window, and a window that
+       never opens. On the extracted row at tt and 1.20 V the glitch is 2.2% of VDD (5.0% on the
+       schematic).
+   * - 21
+     - A third of every run was the DC operating point, where gmin stepping took 1,700 to 2,300
+       Newton iterations over undefined latches, and CI took 31 to 47 minutes on 8 cores.
+     - serious
+     - Idle-state includes set every state node by ``.ic`` or ``.nodeset`` (25 to 54 iterations
+       at every corner), ``wbl_driver`` went from 48 to 38 transistors and ``delay_line`` from
+       168 to 138, and ``boost`` steps at 20 ps instead of 10 ps.
+     - ``make opcheck`` (each bench against ngspice's own operating point at every corner) and
+       the run table in the README.
+   * - 22
+     - Mode off and the reserved code (BOOST_EN alone) were never simulated. In mode off BL_EN
+       rises with RUN and the delay line starts from BL_EN, so the WWL pulse is T2 alone.
+     - serious
+     - Bench ``modes``: a write and a read-back of opposite data in mode off, then the same in
+       the reserved code, with the mode pins changed between cycles. The pulse of each code is
+       given in the README.
+     - Own rows ``mode_off`` and ``mode_reserved`` at every corner at 1.80 V, and the printed
+       row ``mode_off_low_supply`` at 1.20 V.
+   * - 23
+     - Every bench held SEL high, so the row's select path with SEL low and its cells under
+       swinging bitlines were never simulated.
+     - serious
+     - Bench ``unselected``: one write of opposite data on the columns with SEL low, printing the
+       disturbed bits, the WWL bump and the VVDD dip.
+     - Own row ``unselected_hold`` at ss_cold, ff_hot and sf_hot.
+   * - 24
+     - The write took 5.79 ns at ss_cold against 6 ns, and P1's gate was in place only 0.0006 ns
+       before the first data WBL rose.
+     - serious
+     - BL_EN waits for FLOAT through two more inverters, HDR_OFF and the restore path are wider,
+       and the delay line starts at BL_EN. On the schematic the write then took 5.24 ns with a
+       skew of 0.14 to 0.26 ns. The first drawn row took 7.04 ns (WWL 97 fF against 42 fF), so
+       the row was redrawn compactly with a larger kick device and header.
+     - ``boost`` prints the chain and the skew at every point. Extracted row at ss_cold,
+       1.20 V: 5.15 ns and 0.23 ns.
+   * - 25
+     - The write-path benches held the read bitlines with ideal sources.
+     - moderate
+     - Each RBL is held by the read column's precharge device on PCH_N (``droop`` and ``core``
+       hold its gate low).
+     - ``boost`` at tt, 1.20 V on the schematic gave the same peak within 0.01% of VDD.
+   * - 26
+     - The kick device and P1's gate transmission gate leak from the boosted gate, and droop was
+       14.9% at ff_hot.
+     - minor
+     - No change. The extracted row droops less than the schematic because of its larger WWL
+       capacitance.
+     - Row ``droop`` (11.9% on the extracted row at ff_hot, 1.50 V).
