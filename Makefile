@@ -60,7 +60,7 @@ crossings: $(addprefix build/crossings/,$(addsuffix .log,$(CROSSINGS)))
 build/crossings/%.log:
 	@mkdir -p build/crossings
 	@echo "crossings: $*"
-	@$(SIM) $(CASE_$*) --out build/crossings/$* > $@ 2>&1 || echo "crossings: $* failed, see $@"
+	@$(SIM) $(CASE_$*) --out build/crossings/$* > $@ 2>&1 || echo "crossings: $* missed a row or failed a run, see $@"
 
 CASE_rw_ss_cold_1v8 = rw --corner ss_cold --at vdd=1.8
 CASE_rw_ff_hot_1v2 = rw --corner ff_hot --at vdd=1.2
