@@ -242,8 +242,8 @@ cell does not hold the value that its D pin had at the edge.
 The falling edge of the buffer is slow at ss_cold and 1.20 V, so a falling D reaches the pin
 about 0.5 ns after a rising one from the same source edge. Drive the inputs so that they settle
 0.3 ns before the rising edge and hold for 0.5 ns after it. Note that the setup time at ss_cold
-leaves only 0.01 ns of that 0.3 ns (it was 0.16 ns before the bitline driver was made leaner, and
-its D latch now drives the enable gates directly). The row `input_hold` runs in CI at every
+leaves only 0.01 ns of that 0.3 ns (it was 0.16 ns on the first slice, before the bitline driver,
+the control and the row were changed, and the cause was not traced). The row `input_hold` runs in CI at every
 corner at 1.20 V with every source turning over 0.5 ns after the clock source edge, which puts
 each input pin at least 0.49 ns after the CLK pin. At ss_cold the falling inputs then reach their
 pins about 1.0 ns after the edge, so there the row holds the rising D at 0.5 ns and only the
