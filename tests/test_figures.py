@@ -291,3 +291,22 @@ def test_rw_reads_the_window_from_bit_0_alone():
     figures = rw_figures(table)
     assert figures["overshoot_pct"] == pytest.approx(10, abs=0.05)
     assert figures["wwl_peak_v"] == pytest.approx(VDD * 1.2, abs=2e-3)
+
+
+def early_restore(boost):
+    """Every write of the boost bench with T2_DONE rising before the data bitlines reach 50%."""
+    table = slice_table(BOOST, [10, 10, 10, 10], boost=boost)
+    table["t2_done"] = np.roll(table["t2_done"], -220)
+    return table
+
+
+def test_boost_fails_when_the_restore_comes_before_the_bitlines_in_boost_mode():
+    with pytest.raises(WaveError):
+        boost_figures(early_restore(boost=True))
+
+
+def test_boost_reads_a_collapse_only_write_from_the_edge_to_the_restore():
+    # T2_DONE now rises 1.25 ns after the cycle starts, when WWL is at VDD and the plateau not yet up
+    figures = boost_figures(early_restore(boost=False))
+    assert figures["overshoot_pct"] == pytest.approx(0, abs=0.05)
+    assert figures["peak_v"] == pytest.approx(VDD * 1.1, abs=2e-3)

@@ -70,11 +70,12 @@ def data_bitline(cycle, bit):
     return f"wbl{bit}" if cycle["data"] >> bit & 1 else f"wblx{bit}"
 
 
-def boost_window(table, cycle, vdd, end_name, end_direction, bits=range(BITS)):
+def boost_window(table, cycle, vdd, end_name, end_direction, bits=range(BITS), boosted=True):
     """From the first data bitline of bits at 50% to the restore signal's 50% crossing.
 
     The restore couples N1's gate edge into the floating WWL, so the boost is read only up to the
-    restore and the glitch after it is kept out of the overshoot.
+    restore and the glitch after it is kept out of the overshoot. A write that is not boosted has
+    no float, so its window runs from the clock edge, while its weak bitline may still be rising.
     """
     time = table["time"]
     rises = []
@@ -83,8 +84,12 @@ def boost_window(table, cycle, vdd, end_name, end_direction, bits=range(BITS)):
         rises += [when for when in found if cycle["edge"] < when < cycle["end"]]
     if not rises:
         raise WaveError(f"no data bitline rises in the write at {cycle['edge']:.4g} s")
+    stop = first_crossing(time, signal(table, end_name), 0.5 * vdd, end_direction, cycle["edge"], cycle["end"])
+    if not boosted:
+        return cycle["edge"], stop
     start = min(rises)
-    stop = first_crossing(time, signal(table, end_name), 0.5 * vdd, end_direction, start, cycle["end"])
+    if start >= stop:
+        raise WaveError(f"the restore comes before the first data bitline rises in the write at {cycle['edge']:.4g} s")
     return start, stop
 
 
@@ -95,7 +100,7 @@ def overshoot_pct(table, cycle, vdd, end_name, end_direction, bits=range(BITS)):
     WWL after the restore less the WWL at the restore) in % of VDD.
     """
     time, wwl = table["time"], signal(table, "wwl")
-    start, stop = boost_window(table, cycle, vdd, end_name, end_direction, bits)
+    start, stop = boost_window(table, cycle, vdd, end_name, end_direction, bits, cycle["boost"])
     plateau = peak(time, wwl, start, stop)
     top = peak(time, wwl, cycle["edge"], cycle["end"])
     at_stop = value_at(time, wwl, stop)
