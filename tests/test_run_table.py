@@ -10,7 +10,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
 
 from run_table import RunError, run_row  # noqa: E402
 
-CASE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "run_table", "spec", "demo", "tt")
+CASE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "run_demo")
 
 
 def test_counts_transistor_instances_through_subcircuits():

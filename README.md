@@ -42,69 +42,55 @@ and collapse-only mode above it.
 
 ## Results
 
-The table is the `spec/table.md` of `.ci/run` (which runs `make check`, and so
-`signoff run signoff/ustboost.toml -j 8`) on a clean clone of commit 3e0013b with the stock
-ngspice build, and every figure comes from the schematic (no block is drawn or extracted yet).
-Each row is judged at every locked corner (tt, ss_cold, ff_hot, fs_cold, sf_hot) unless the row
-names fewer, and the worst value is given with the corner and supply where it occurs.
+The table comes from `.ci/run` (which runs `make check`, and so `signoff run` on both
+configurations with `-j 8`) on a clean clone of commit 85a5ce9 with an empty HOME. Every bench of
+the slice simulates the drawn row `boost_row` as Magic extracted it (capacitance only, from
+`build/gds/boost_row.gds`), and the other blocks as schematics with their wire estimates, so the
+figures below are of the extracted row in the schematic slice. The sign-off's own table labels
+the slice's rows "on the schematic", which is its word for a configuration of kind models; each
+run's `cells.spice` holds the extracted row. Each row is judged at every locked corner (tt,
+ss_cold, ff_hot, fs_cold, sf_hot) unless it names fewer, and the worst value is given with the
+point where it occurs.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | function_tt: checkerboard, all-ones and all-zeros written and read back | 0 bits | 0 bits | tt, 1.50 V |
-| boost_tt: WWL overshoot, boost mode | at least 8% of VDD | 20.8% | tt, 1.20 V |
+| boost_tt: WWL overshoot while the boost acts, boost mode | at least 8% of VDD | 18.69% | tt, 1.20 V |
 | patterns: the three patterns at 1.20 V (boost), 1.51 and 1.80 V (collapse-only) | 0 bits | 0 bits | every corner and supply |
-| wwl_overshoot: WWL overshoot, boost mode, worst pattern | at least 8% of VDD | 17.4% | ss_cold, 1.20 V |
-| wwl_peak: peak WWL at 1.50 V (boost) and 1.80 V (collapse-only) | at most 1.90 V | 1.844 V | sf_hot, 1.50 V |
-| droop: overshoot lost over 10 ns | under 30% | 14.9% | ff_hot, 1.50 V |
+| wwl_overshoot: WWL overshoot, boost mode, worst pattern | at least 8% of VDD | 16.48% | ss_cold, 1.20 V |
+| wwl_peak: peak WWL at 1.50 V (boost) and 1.80 V (collapse-only) | at most 1.90 V | 1.834 V | fs_cold, 1.80 V |
+| droop: overshoot lost over 10 ns | under 30% | 11.6% | ff_hot, 1.50 V |
 | mismatch_write: bits not written in 40 samples | 0 bits | 0 bits | ss_cold, 1.20 V |
-| write_time: clock edge to both cell nodes at 90% with WWL low | at most 6 ns | 5.79 ns | ss_cold, 1.20 V |
-| write_energy: energy from VDD for one 16-bit write | at most 6 pJ | 4.76 pJ | tt, 1.50 V |
+| write_time: clock edge to both cell nodes at 90% with WWL low | at most 6 ns | 5.15 ns | ss_cold, 1.20 V |
+| write_energy: energy from VDD for one 16-bit write | at most 6 pJ | 5.27 pJ | tt, 1.50 V |
 | read_hold (own row): bits of Q lost before the next read | 0 bits | 0 bits | every corner and supply |
 | input_hold (own row): bits lost with inputs turning over 0.5 ns after the edge at their sources | 0 bits | 0 bits | every corner, 1.20 V |
-| model_overshoot, logic rows | | not built | see `signoff/pending` |
+| mode_off (own row): read-back errors in mode off | 0 bits | 0 bits | every corner, 1.80 V |
+| mode_reserved (own row): read-back errors with BOOST_EN alone | 0 bits | 0 bits | every corner, 1.80 V |
+| mode_off_low_supply (own row, printed): read-back errors in mode off | 0 bits | 0 bits | every corner, 1.20 V |
+| unselected_hold (own row): bits of an unselected row disturbed by a write on its columns | 0 bits | 0 bits | ss_cold, ff_hot, sf_hot |
+| core_overshoot (`boost_row` alone): WWL overshoot, boost mode | at least 8% of VDD | 15.40% | fs_cold, 1.20 V |
+| core_area (printed) | | 1,571.4 um2 | |
+| model_overshoot, logic rows, Vmin rows | | not built | see `signoff/pending` |
 
-The same run also prints figures that no row holds. The ratio of the overshoot at ff_hot and
-1.50 V (22.6%) to that at ss_cold and 1.20 V (17.4%) is 1.30. The skew from P1's gate at 90% to
-the first data bitline at 10% is 0.07 to 0.12 ns at every boost point except ss_cold at 1.20 V,
-where it is 0.0006 ns. The worst split of a cell at restore over the 40 mismatch samples is
-36.3% of VDD. Every write gives exactly one WWL pulse and one HDR_OFF pulse and, in boost mode
-only, one FLOAT pulse, and the WWL is within 0.4% of VDD of ground when the data bitline falls.
-`make codes` on the same design gave 0 errors in both of its runs. At ss_cold and 1.20 V with
-T1 = 3 and T2 = 7, two back-to-back writes of opposite data and a read passed with one WWL,
-FLOAT and HDR_OFF pulse a write. In collapse-only mode at sf_hot and 1.80 V with T1 = 0 and T2 = 0
-the same cycles gave one HDR_OFF pulse a write.
+`boost_row` also passes its own checks in that run: zero DRC errors in the KLayout deck and in
+Magic's full rules, an LVS match, and its planted layout fault (a pass device's gate contact left
+out) caught by LVS. Of the two planted circuit faults in the slice's configuration, the kick
+device's gate wired to the tie gate's output is caught by the droop row (99.9% at ff_hot), and the
+tie device's gate wired to the delayed float is not (see the design notes); it stands in
+`signoff/pending` as a listed miss.
+
+The same run prints figures that no row holds. The skew from P1's gate at 90% to the first data
+bitline at 10% is 0.116 ns (ff_hot, 1.50 V) to 0.248 ns over the ten boost points. The restore
+glitch above the plateau is 0.7 to 4.9% of VDD. The worst split of a cell at restore over the 40
+mismatch samples is 60.3% of VDD. An unselected row sees a WWL bump of at most 0.67% of VDD
+(ff_hot) and a VVDD dip of at most 1.21% (ss_cold). Every write gives exactly one WWL pulse and
+one HDR_OFF pulse and, in boost mode only, one FLOAT pulse.
 
 ![Boosted write at tt and 1.20 V](doc/boost_write_tt_1v2.png)
 
-The plot is `make sim` (schematic, tt, 1.20 V) on the design of commit 3e0013b. The cell
-supply VVDD falls to about 0.93 V while both bitlines are low and to about 0.65 V once the header
-is released. The kick of P1's gate lifts the WWL to about 1.27 V before the bitlines rise, and
-the rising bitline then lifts the floating WWL to 1.45 V.
-
-### Run time
-
-CI runs the stock ngspice build, which is about three times slower than the faster build used for
-the design runs, so the times below come from a timed `signoff run signoff/ustboost.toml -j 8`
-with the stock build on the design of commit 3e0013b, with every bench's `minutes` raised to 30.
-It took 49 minutes on 8 cores. Each bench's `minutes` in the configuration is about twice its
-longest run there (`codes`, which CI does not run, has the minutes of `rw`). The whole `.ci/run`
-on a clean clone of the same commit, with an empty HOME, took 47 minutes.
-
-| Bench | Runs | Minutes a run (mean, longest) | Core-minutes |
-|---|---|---|---|
-| `rw` | 16 | 7.4, 13.2 | 118 |
-| `boost` | 15 | 6.1, 8.9 | 92 |
-| `droop` | 1 | 1.0 | 1 |
-| `mc` | 40 | 4.0, 6.9 | 160 |
-| `latch` | 5 | 2.4, 3.4 | 12 |
-| all | 77 | | 383 |
-
-This is over the 30-minute aim, and it stands in `signoff/pending`. About half of a run is the
-netlist set-up (151 of 279 s for `rw` at tt run alone, with buffers still on Q), because the PDK
-copies 48 model bins into every transistor and that cost grows faster than the number of
-transistors. A deck of 1,600 identical transistors spent 64 s in set-up against 4.5 s for 400
-(stock build, one thread). The `rw` deck has 1,872 transistors and the write-path decks about
-1,650, and the 48 of each bitline driver are the largest share.
+The plot is `make sim` (schematic, tt, 1.20 V) on the design of commit 3e0013b, before the row
+was drawn. It shows the sequence, while the figures above come from the drawn row.
 
 ## The drawn core
 
@@ -215,15 +201,8 @@ cycles. Use boost mode up to 1.50 V and collapse-only mode above it.
 | 1 | 0 | reserved | Acts as off. |
 
 The `modes` bench writes and reads back opposite data in mode off and then in the reserved code.
-At ss_cold and 1.80 V on the extracted row it gave a WWL pulse of 1.44 ns in both (`signoff sim`
-on commit 028565a).
-
-The slice latches its inputs while HOLD is high, from the rising edge until the cycle ends, so you
-can change them for the next cycle once the hold time has passed. Q comes from a latch in each
-read column that opens when the read wordline rises and closes as it falls, one gate ahead of
-the bitline precharge, so a capture flop may sample Q at any time from the falling edge of the
-read cycle to the rising edge of the next read. The rows `patterns` and `read_hold` check in
-every `rw` run that no bit of Q changes in that time.
+In the CI run above the WWL pulse of mode off is 1.01 to 1.36 ns at 1.80 V and 2.18 to 2.81 ns
+at 1.20 V over the five corners, and that of the reserved code is the same within 0.01 ns.
 
 ### Setup and hold
 
