@@ -211,7 +211,39 @@ The first drawn row gave the WWL 97.3 fF in the float against 41.7 fF on the sch
 to it and about 10 fF to the bitlines. The driver's inner nets were slow as well, because each
 device sat in its own slot of a 58 um strip. On the slice (``boost``, ss_cold, 1.20 V) the write
 took 7.04 ns against the specification's 6 ns, with P1's gate at 90% 0.63 ns after the first data
-WBL, although the overshoot held at 15.3%.
+WBL, although the overshoot held at 15.3%. The row was redrawn. The cell now holds both pass
+devices and both pull-downs on one diffusion, with the pass gates contacting a 0.14 um met1 WWL
+track just below it and RWL and VVDD at least 0.8 um away, and it shrank from 58.6 to 22.9 um2.
+The driver stacks each NMOS under its PMOS in one column, with the NAND gates joined, and grew the
+devices that drive wire: the kick device to 12/0.25 (four fingers on 0.45 um drains), the header
+to 16 um, the float inverter, the predriver's pull-up, the transmission gate's PMOS and the header
+release. The WWL now has 69.6 fF in the float (45.2 fF on the schematic of the same sizes), and
+the slice writes in 5.15 ns at ss_cold with a skew of 0.23 ns and an overshoot of 16.5%.
+
+Rules met while redrawing
+-------------------------
+
+The read gate's contact at the mirrored cell edge came too close to the neighbour's (Magic's
+poly.2 and li.3), so it moved 0.09 um inwards and shares its poly cut with the neighbour. With RWL
+at 1.3 um its contact pads broke the met1 spacing to the VVDD track, so RWL sits at 1.4 um. An
+inverter whose devices have different gate lengths dropped one net twice 0.1 um apart, and the two
+vias merged into an oversized one (KLayout's via.1a_b), so one via is drawn a net and track within
+0.35 um and met2 joins the second drop. Where NMOS and PMOS share a column, drops of different
+nets first landed at the same x, and the script now checks its own drops before DRC. The first
+four-finger kick device had 0.72 um drains, which doubled its diffusion on P1's gate and added
+about 1.4 fF to the WWL in the float through the tie device, so its drains are 0.45 um. Magic
+gives the whole VSS diffusion (7.8 um2) to the ballast XCW because both its terminals are on VSS,
+so the schematic keeps the drawn 0.52 um2 for it. Moving the N1-gate devices next to N1, and
+widening the transmission gate's PMOS to 4 um, both made the row slower and were undone.
+
+Collapse-only write read as a boost
+-----------------------------------
+
+The first CI run of the drawn row voided ``boost`` at ss_cold and 1.80 V: in collapse-only mode
+the data bitline rises through its weak pull-up and reached 50% only after T2_DONE, so the
+overshoot window never opened and the post-processing stopped, leaving row ``wwl_peak`` without
+that value. A write that is not boosted is now read from the clock edge to the restore, while a
+boosted write whose restore comes before its bitlines still fails.
 
 A planted fault that the droop row does not see
 -----------------------------------------------

@@ -156,6 +156,43 @@ is fast there and the row's kick device is standard-Vt and cold. The overshoot t
 The energy row holds only tt and 1.50 V (5.27 pJ there), and this figure was recorded but not
 broken down.
 
+## Run time
+
+The table comes from the timed `.ci/run` of the Results section (`scripts/run_table.py` on its
+`build/signoff/ustboost` and `build/signoff/boost_row`), with ngspice on one thread a run and
+eight runs at a time. A run's minutes are from its deck being written to its log being closed,
+and the instances count each kit transistor once, `m=` included, with the bench buffers.
+
+| Bench | Runs | Transistor instances | Operating-point iterations | Transient iterations | Minutes a run under `-j 8` (mean, longest) | Core-minutes |
+|---|---|---|---|---|---|---|
+| `rw` | 16 | 1,692 | 34 to 719 | 6,245 to 8,762 | 1.4, 2.0 | 22 |
+| `boost` | 15 | 1,484 | 34 to 718 | 7,534 to 9,030 | 1.3, 1.9 | 20 |
+| `mc` | 40 | 1,484 | 33 to 56 | 1,344 to 1,401 | 0.3, 0.4 | 12 |
+| `modes` | 10 | 1,692 | 42 to 1,058 | 4,070 to 5,787 | 1.0, 2.2 | 10 |
+| `latch` | 5 | 1,484 | 39 to 59 | 1,315 to 1,464 | 0.2, 0.3 | 1 |
+| `unselected` | 3 | 1,484 | 34 to 40 | 1,264 to 1,583 | 0.3, 0.3 | 1 |
+| `droop` | 1 | 1,372 | 28 | 2,555 | 0.4 | 0.4 |
+| `core` (`boost_row`) | 5 | 1,372 | 24 to 31 | 1,455 to 1,514 | 0.2, 0.2 | 1 |
+| all | 95 | | | | | 67 |
+
+The whole `.ci/run` took 10.0 minutes on 8 cores (68 CPU-minutes, `/usr/bin/time`), against 31 to
+47 minutes and 177 to 383 CPU-minutes before the operating point was defined and the blocks made
+leaner. TWO_CORE_LINE Alone, `boost` at tt and
+1.20 V took 61 s against 186 s before those changes (schematic slice, one run at a time while the
+benches were changed). The planted faults add two `droop` runs and one LVS, and DRC, LVS and
+extraction of the row take seconds.
+
+Most runs find their operating point in 24 to 59 Newton iterations, because every state node
+starts from the idle state in `benches/idle_*.inc`. A few points take 700 to 1,060 (`rw`, `boost`
+and `modes` at 1.80 V in collapse-only mode and mode off), where the idle state does not give
+Newton a converging start. The cause was not traced, and those points cost seconds. `make opcheck`
+compared each bench with its idle state against the same deck left to ngspice's own operating
+point at every corner (on the schematic slice, before the row was drawn and the control retimed):
+every state node sat on a rail, and 23 of 25 points agreed within 0.1% of VDD and 20 ps. The
+other two differed by 0.12% of VDD in one write's overshoot at sf_hot and 1.80 V (the 20 ps step
+sampling the restore glitch, which was still then part of that figure) and by 0.008 pJ at ff_hot
+and 1.50 V, where ngspice's own point starts 16 Q latches on the other rail.
+
 ## Using it
 
 You need the project's sign-off command `signoff`, ngspice with the SKY130 PDK under `$PDK_ROOT`,
