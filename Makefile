@@ -5,7 +5,7 @@ CORES ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_OUT := build/signoff/ustboost.sim.boost
 
-.PHONY: all deps layout sim check test signoff codes latch opcheck crossings clean
+.PHONY: all deps layout sim check test signoff codes latch opcheck crossings wwl-cap clean
 
 all: check
 
@@ -47,6 +47,11 @@ codes:
 # input setup and hold at three corners, recorded outside CI
 latch: deps
 	$(PYTHON) scripts/latch_sweep.py
+
+# WWL capacitance and one boosted write at tt and 1.20 V, drawn row extracted against its schematic
+wwl-cap: layout
+	signoff sim signoff/ustboost.toml wwl_cap boost --corner tt --at vdd=1.2 --out build/wwl_cap/extracted
+	signoff sim signoff/ustboost.toml wwl_cap boost --corner tt --at vdd=1.2 --schematic --out build/wwl_cap/schematic
 
 # corner crossings that the supply and temperature ranges allow, recorded outside CI
 CROSSINGS := rw_ss_cold_1v8 rw_ff_hot_1v2 boost_ff_hot_1v2 boost_ss_hot boost_ff_cold \

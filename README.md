@@ -113,10 +113,9 @@ in every bench, and the other blocks as schematics with wire estimates.
 | `wwl_driver` with header and RWL buffer | 43.05 x 15.65 um | 673.7 um2 |
 
 The figures are those that `make layout` prints, and `boost_row.area_um2` is the figure of the
-sign-off run. The WWL capacitance in the float (`wwl_cap` at tt and 1.20 V, `signoff sim` on
-commit 4133318) is 69.6 fF extracted against 45.2 fF on the schematic. The same
-row at tt and 1.20 V in `boost` (same commit, `signoff sim` with and without `--schematic`) gives
-the figures below.
+sign-off run. The WWL capacitance in the float (`wwl_cap` at tt and 1.20 V, `signoff sim` on commit 4133318,
+the runs that `make wwl-cap` repeats) is 69.6 fF extracted against 45.2 fF on the schematic. The same
+row at tt and 1.20 V in `boost` (the same runs) gives the figures below.
 
 | `boost` at tt, 1.20 V | Schematic row | Extracted row |
 |---|---|---|
@@ -207,6 +206,7 @@ imports (numpy, matplotlib, pytest, gdstk) with pip.
 | `make latch` | Setup and hold, outside CI: 24 single writes at ss_cold, tt and ff_hot whose inputs turn over near the clock edge, printed as a table. |
 | `make codes` | The code range, outside CI: two back-to-back writes of opposite data and a read at ss_cold with T1 = 3 and T2 = 7, and the same cycles in collapse-only mode at sf_hot with T1 = 0 and T2 = 0. |
 | `make crossings` | Each block's shortest bench at the corner crossings that the supply and temperature ranges allow, outside CI. |
+| `make wwl-cap` | The WWL capacitance in the float and one run of `boost` at tt and 1.20 V, with the drawn row extracted and with its schematic, outside CI. |
 | `make opcheck` | Each bench with its idle-state operating point against the same deck left to ngspice's own point, at every corner, outside CI. |
 
 `signoff run` ends with a verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
