@@ -159,20 +159,22 @@ broken down.
 
 The table comes from the timed `.ci/run` of the Results section (`scripts/run_table.py` on its
 `build/signoff/ustboost` and `build/signoff/boost_row`), with ngspice on one thread a run and
-eight runs at a time. A run's minutes are from its deck being written to its log being closed,
+eight runs at a time. The minutes alone are one `signoff sim` of the bench at ss_cold (ff_hot for
+`droop`) on a core of its own while the two-core run below held two others, its set-up and the
+row's extraction included, on the design of commit c8c90ae. A run's minutes are from its deck being written to its log being closed,
 and the instances count each kit transistor once, `m=` included, with the bench buffers.
 
-| Bench | Runs | Transistor instances | Operating-point iterations | Transient iterations | Minutes a run under `-j 8` (mean, longest) | Core-minutes |
-|---|---|---|---|---|---|---|
-| `rw` | 16 | 1,692 | 34 to 719 | 6,245 to 8,762 | 1.4, 2.0 | 22 |
-| `boost` | 15 | 1,484 | 34 to 718 | 7,534 to 9,030 | 1.3, 1.9 | 20 |
-| `mc` | 40 | 1,484 | 33 to 56 | 1,344 to 1,401 | 0.3, 0.4 | 12 |
-| `modes` | 10 | 1,692 | 42 to 1,058 | 4,070 to 5,787 | 1.0, 2.2 | 10 |
-| `latch` | 5 | 1,484 | 39 to 59 | 1,315 to 1,464 | 0.2, 0.3 | 1 |
-| `unselected` | 3 | 1,484 | 34 to 40 | 1,264 to 1,583 | 0.3, 0.3 | 1 |
-| `droop` | 1 | 1,372 | 28 | 2,555 | 0.4 | 0.4 |
-| `core` (`boost_row`) | 5 | 1,372 | 24 to 31 | 1,455 to 1,514 | 0.2, 0.2 | 1 |
-| all | 95 | | | | | 67 |
+| Bench | Runs | Transistor instances | Operating-point iterations | Transient iterations | Minutes a run alone | Minutes a run under `-j 8` (mean, longest) | Core-minutes |
+|---|---|---|---|---|---|---|---|
+| `rw` | 16 | 1,692 | 34 to 719 | 6,245 to 8,762 | 1.1 | 1.4, 2.0 | 22 |
+| `boost` | 15 | 1,484 | 34 to 718 | 7,534 to 9,030 | 1.0 | 1.3, 1.9 | 20 |
+| `mc` | 40 | 1,484 | 33 to 56 | 1,344 to 1,401 | 0.3 | 0.3, 0.4 | 12 |
+| `modes` | 10 | 1,692 | 42 to 1,058 | 4,070 to 5,787 | 0.8 | 1.0, 2.2 | 10 |
+| `latch` | 5 | 1,484 | 39 to 59 | 1,315 to 1,464 | 0.3 | 0.2, 0.3 | 1 |
+| `unselected` | 3 | 1,484 | 34 to 40 | 1,264 to 1,583 | 0.3 | 0.3, 0.3 | 1 |
+| `droop` | 1 | 1,372 | 28 | 2,555 | 0.3 | 0.4 | 0.4 |
+| `core` (`boost_row`) | 5 | 1,372 | 24 to 31 | 1,455 to 1,514 | 0.3 | 0.2, 0.2 | 1 |
+| all | 95 | | | | | | 67 |
 
 The whole `.ci/run` took 10.0 minutes on 8 cores (68 CPU-minutes, `/usr/bin/time`), against 31 to
 47 minutes and 177 to 383 CPU-minutes before the operating point was defined and the blocks made
