@@ -8,7 +8,7 @@ to 1.80 V, from -40 to 125 C. Every block is a hand-written SPICE subcircuit on 
 devices, and the cells use ordinary logic rules.
 
 The driver pulls the WWL to VDD while both write bitlines are held low, so the selected cells
-start to pull their own supply down through the weak row header. After T1 the driver floats the
+start to pull their own supply down against the row header. After T1 the driver floats the
 WWL, with P1's gate tied to the WWL, and releases the header. One bitline per bit then rises, and
 its coupling through the cell's pass device lifts the floating WWL. After T2 the driver and header
 restore, the cells regenerate, and both bitlines return low. Boost mode is allowed up to 1.50 V
