@@ -178,7 +178,9 @@ and the instances count each kit transistor once, `m=` included, with the bench 
 
 The whole `.ci/run` took 10.0 minutes on 8 cores (68 CPU-minutes, `/usr/bin/time`), against 31 to
 47 minutes and 177 to 383 CPU-minutes before the operating point was defined and the blocks made
-leaner. TWO_CORE_LINE Alone, `boost` at tt and
+leaner. On two cores (`taskset -c 0,1 bash .ci/run` on a clean clone of commit c8c90ae, with an
+empty HOME) it took 31.1 minutes and 62 CPU-minutes, with the same verdicts. Each bench's
+`minutes` in the configurations is twice its longest run under `-j 8`, rounded up. Alone, `boost` at tt and
 1.20 V took 61 s against 186 s before those changes (schematic slice, one run at a time while the
 benches were changed). The planted faults add two `droop` runs and one LVS, and DRC, LVS and
 extraction of the row take seconds.
