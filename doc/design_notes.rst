@@ -2,7 +2,7 @@ Design notes
 ============
 
 Each entry is a failure met while the slice was designed, with its cause and its fix. Figures
-are from the schematic, at the bench and corner named.
+are from the schematic, at the bench and corner named, unless an entry names the extracted row.
 
 Float ended before the bitlines rose
 ------------------------------------
@@ -209,8 +209,8 @@ WWL twice as heavy after extraction
 The first drawn row gave the WWL 97.3 fF in the float against 41.7 fF on the schematic
 (``wwl_cap`` at tt and 1.20 V), with 49 fF of wire: 21.5 fF to VSS, 8.4 fF to the RWL track next
 to it and about 10 fF to the bitlines. The driver's inner nets were slow as well, because each
-device sat in its own slot of a 58 um strip. On the slice (``boost``, ss_cold, 1.20 V) the write
-took 7.04 ns against the specification's 6 ns, with P1's gate at 90% 0.63 ns after the first data
+device sat in its own slot of a 58 um strip. On the slice with that row extracted (``boost``,
+ss_cold, 1.20 V) the write took 7.04 ns against the specification's 6 ns, with P1's gate at 90% 0.63 ns after the first data
 WBL, although the overshoot held at 15.3%. The row was redrawn. The cell now holds both pass
 devices and both pull-downs on one diffusion, with the pass gates contacting a 0.14 um met1 WWL
 track just below it and RWL and VVDD at least 0.8 um away, and it shrank from 58.6 to 22.9 um2.
@@ -218,7 +218,8 @@ The driver stacks each NMOS under its PMOS in one column, with the NAND gates jo
 devices that drive wire: the kick device to 12/0.25 (four fingers on 0.45 um drains), the header
 to 16 um, the float inverter, the predriver's pull-up, the transmission gate's PMOS and the header
 release. The WWL now has 69.6 fF in the float (45.2 fF on the schematic of the same sizes), and
-the slice writes in 5.15 ns at ss_cold with a skew of 0.23 ns and an overshoot of 16.5%.
+the slice with the extracted row writes in 5.15 ns at ss_cold with a skew of 0.23 ns and an
+overshoot of 16.5% (``boost``, CI run of commit 85a5ce9).
 
 Rules met while redrawing
 -------------------------
@@ -255,3 +256,18 @@ inside the 30% limit, because P1's gate-drain overlap lifts the floating gate wi
 fault stays in the configuration as a listed miss (``tie_on_late``). A second slip, the kick
 device's gate wired to the tie gate's output, holds P1's gate at VDD and opens a path from the
 boosted WWL through the tie device, and the same run gave 99.9%.
+
+Bit 0 alone in the read-back bench
+----------------------------------
+
+Once the overshoot became the plateau from the first data bitline, ``rw`` stopped with "no
+signal wbl1", because its deck saves the bitlines of bit 0 alone to keep its waveform file small,
+while the window looked at all 16. The window now takes the bits to read as an argument, and
+``rw`` reads bit 0 (a test removes bits 1 to 15 from a synthetic run).
+
+Test case in an ignored folder
+------------------------------
+
+The first two-core CI run failed at once with three failed tests: the run table's test case lay
+under ``tests/cases/run_table/spec/``, and ``spec/`` is ignored, so the clone had no case files. The
+case now lies in ``tests/cases/run_demo/``.

@@ -218,8 +218,8 @@ recorded run, and the figures name the run that gave them.
        (``rw`` ends it at HDR_OFF, ``core`` at FLOAT). ``peak_v`` stays the whole-cycle maximum,
        and ``boost`` prints the glitch above the plateau (``restore_glitch_pct``).
      - Measurement tests with a spike before, inside and after the window, and a window that
-       never opens. On the extracted row at tt and 1.20 V the glitch is 2.2% of VDD (5.0% on the
-       schematic).
+       never opens. At tt and 1.20 V the glitch is 2.2% of VDD on the extracted row and 5.0% on
+       the schematic (``signoff sim`` on commit 4133318).
    * - 21
      - A third of every run was the DC operating point, where gmin stepping took 1,700 to 2,300
        Newton iterations over undefined latches, and CI took 31 to 47 minutes on 8 cores.
@@ -254,7 +254,8 @@ recorded run, and the figures name the run that gave them.
        skew of 0.14 to 0.26 ns. The first drawn row took 7.04 ns (WWL 97 fF against 42 fF), so
        the row was redrawn compactly with a larger kick device and header.
      - ``boost`` prints the chain and the skew at every point. Extracted row at ss_cold,
-       1.20 V: 5.15 ns and 0.23 ns.
+       1.20 V: 5.15 ns and 0.23 ns, and a skew of at least 0.116 ns at every boost point (CI run
+       of commit 85a5ce9).
    * - 25
      - The write-path benches held the read bitlines with ideal sources.
      - moderate
@@ -267,4 +268,4 @@ recorded run, and the figures name the run that gave them.
      - minor
      - No change. The extracted row droops less than the schematic because of its larger WWL
        capacitance.
-     - Row ``droop`` (11.9% on the extracted row at ff_hot, 1.50 V).
+     - Row ``droop`` (11.6% on the extracted row at ff_hot, 1.50 V, CI run of commit 85a5ce9).

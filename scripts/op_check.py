@@ -18,6 +18,8 @@ BENCHES = {
     "droop": [],
     "mc": ["--samples", "0"],
     "latch": ["--at", "skew=0.5n"],
+    "modes": [],
+    "unselected": [],
 }
 IDLE = re.compile(r"^\.include\s+benches/idle_\w+\.inc\s*$", re.M)
 

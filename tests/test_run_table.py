@@ -20,17 +20,20 @@ def test_counts_transistor_instances_through_subcircuits():
     assert (total, transient) == (1500, 1460)
 
 
-def test_fails_without_iteration_counts(tmp_path):
+@pytest.fixture
+def copy(tmp_path):
     folder = tmp_path / "run"
     shutil.copytree(CASE, folder)
-    (folder / "run.log").write_text("Total analysis time (seconds) = 12\n")
-    with pytest.raises(RunError):
-        run_row(str(folder))
+    return folder
 
 
-def test_fails_on_a_cell_that_no_file_defines(tmp_path):
-    folder = tmp_path / "run"
-    shutil.copytree(CASE, folder)
-    (folder / "run.sp").write_text("demo\nXdut a y vdd 0 missing_cell\n.end\n")
+def test_fails_without_iteration_counts(copy):
+    (copy / "run.log").write_text("Total analysis time (seconds) = 12\n")
     with pytest.raises(RunError):
-        run_row(str(folder))
+        run_row(str(copy))
+
+
+def test_fails_on_a_cell_that_no_file_defines(copy):
+    (copy / "run.sp").write_text("demo\nXdut a y vdd 0 missing_cell\n.end\n")
+    with pytest.raises(RunError):
+        run_row(str(copy))

@@ -189,8 +189,10 @@ Most runs find their operating point in 24 to 59 Newton iterations, because ever
 starts from the idle state in `benches/idle_*.inc`. A few points take 700 to 1,060 (`rw`, `boost`
 and `modes` at 1.80 V in collapse-only mode and mode off), where the idle state does not give
 Newton a converging start. The cause was not traced, and those points cost seconds. `make opcheck`
-compared each bench with its idle state against the same deck left to ngspice's own operating
-point at every corner (on the schematic slice, before the row was drawn and the control retimed):
+compared `rw`, `boost`, `droop`, `mc` and `latch` with their idle states against the same decks
+left to ngspice's own operating point at every corner (on the schematic slice, before the row was
+drawn and the control retimed, so `modes` and `unselected`, which it now also runs, were not in
+that record):
 every state node sat on a rail, and 23 of 25 points agreed within 0.1% of VDD and 20 ps. The
 other two differed by 0.12% of VDD in one write's overshoot at sf_hot and 1.80 V (the 20 ps step
 sampling the restore glitch, which was still then part of that figure) and by 0.008 pJ at ff_hot
