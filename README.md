@@ -43,7 +43,8 @@ and collapse-only mode above it.
 ## Results
 
 The table comes from `.ci/run` (which runs `make check`, and so `signoff run` on both
-configurations with `-j 8`) on a clean clone of commit 85a5ce9 with an empty HOME. Every bench of
+configurations with `-j 8`) on a clean clone of commit 85a5ce9 with an empty HOME, and the run
+of commit adb16a8 in the Run time section gave the same figures. Every bench of
 the slice simulates the drawn row `boost_row` as Magic extracted it (capacitance only, from
 `build/gds/boost_row.gds`), and the other blocks as schematics with their wire estimates, so the
 figures below are of the extracted row in the schematic slice. The sign-off's own table labels
@@ -157,30 +158,31 @@ broken down.
 
 ## Run time
 
-The table comes from the timed `.ci/run` of the Results section (`scripts/run_table.py` on its
+The table comes from a timed `.ci/run` on a clean clone of commit adb16a8 with a copy of
+`shared/` beside it, an empty HOME and 8 cores (`scripts/run_table.py` on its
 `build/signoff/ustboost` and `build/signoff/boost_row`), with ngspice on one thread a run and
-eight runs at a time. The minutes alone are one `signoff sim` of the bench at ss_cold (ff_hot for
+eight runs at a time. That run gave every figure of the Results section again. The minutes alone are one `signoff sim` of the bench at ss_cold (ff_hot for
 `droop`) on a core of its own while the two-core run below held two others, its set-up and the
 row's extraction included, on the design of commit c8c90ae. A run's minutes are from its deck being written to its log being closed,
 and the instances count each kit transistor once, `m=` included, with the bench buffers.
 
 | Bench | Runs | Transistor instances | Operating-point iterations | Transient iterations | Minutes a run alone | Minutes a run under `-j 8` (mean, longest) | Core-minutes |
 |---|---|---|---|---|---|---|---|
-| `rw` | 16 | 1,692 | 34 to 719 | 6,245 to 8,762 | 1.1 | 1.4, 2.0 | 22 |
-| `boost` | 15 | 1,484 | 34 to 718 | 7,534 to 9,030 | 1.0 | 1.3, 1.9 | 20 |
-| `mc` | 40 | 1,484 | 33 to 56 | 1,344 to 1,401 | 0.3 | 0.3, 0.4 | 12 |
-| `modes` | 10 | 1,692 | 42 to 1,058 | 4,070 to 5,787 | 0.8 | 1.0, 2.2 | 10 |
-| `latch` | 5 | 1,484 | 39 to 59 | 1,315 to 1,464 | 0.3 | 0.2, 0.3 | 1 |
+| `rw` | 16 | 1,692 | 34 to 719 | 6,245 to 8,762 | 1.1 | 1.7, 2.9 | 27 |
+| `boost` | 15 | 1,484 | 34 to 718 | 7,534 to 9,030 | 1.0 | 1.5, 1.9 | 22 |
+| `mc` | 40 | 1,484 | 33 to 56 | 1,344 to 1,401 | 0.3 | 0.3, 0.4 | 13 |
+| `modes` | 10 | 1,692 | 42 to 1,058 | 4,070 to 5,787 | 0.8 | 1.2, 2.3 | 12 |
+| `latch` | 5 | 1,484 | 39 to 59 | 1,315 to 1,464 | 0.3 | 0.3, 0.4 | 2 |
 | `unselected` | 3 | 1,484 | 34 to 40 | 1,264 to 1,583 | 0.3 | 0.3, 0.3 | 1 |
 | `droop` | 1 | 1,372 | 28 | 2,555 | 0.3 | 0.4 | 0.4 |
-| `core` (`boost_row`) | 5 | 1,372 | 24 to 31 | 1,455 to 1,514 | 0.3 | 0.2, 0.2 | 1 |
-| all | 95 | | | | | | 67 |
+| `core` (`boost_row`) | 5 | 1,372 | 24 to 31 | 1,455 to 1,514 | 0.3 | 0.3, 0.3 | 1 |
+| all | 95 | | | | | | 77 |
 
-The whole `.ci/run` took 10.0 minutes on 8 cores (68 CPU-minutes, `/usr/bin/time`), against 31 to
-47 minutes and 177 to 383 CPU-minutes before the operating point was defined and the blocks made
-leaner. On two cores (`taskset -c 0,1 bash .ci/run` on a clean clone of commit c8c90ae, with an
+The whole `.ci/run` took 11.4 minutes on 8 cores there (79 CPU-minutes, `/usr/bin/time`), and
+10.0 minutes (68 CPU-minutes) in the run of commit 85a5ce9, against 31 to 47 minutes and 177 to
+383 CPU-minutes before the operating point was defined and the blocks made leaner. On two cores (`taskset -c 0,1 bash .ci/run` on a clean clone of commit c8c90ae, with an
 empty HOME) it took 31.1 minutes and 62 CPU-minutes, with the same verdicts. Each bench's
-`minutes` in the configurations is twice its longest run under `-j 8`, rounded up. Alone, `boost` at tt and
+`minutes` in the configurations is twice its longest run under `-j 8` in these runs, rounded up. Alone, `boost` at tt and
 1.20 V took 61 s against 186 s before those changes (schematic slice, one run at a time while the
 benches were changed). The planted faults add two `droop` runs and one LVS, and DRC, LVS and
 extraction of the row take seconds.
