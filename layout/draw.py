@@ -20,6 +20,10 @@ TIGHT_REGION = 0.29
 GATE_PAD_OFFSET = 0.45
 SLOT_MARGIN = 0.15
 
+# row pitch shared by the cell and the driver: VSS rail centred on y = 0, VDD rail on y = ROW_HEIGHT
+ROW_HEIGHT = 3.4
+RAIL_WIDTH = 0.48
+
 # vertical plan of every strip
 RAIL_Y = 0.325
 GLOBAL_TRACKS = {"VVDD": 0.9, "RWL": 1.4, "WWL": 2.4}
