@@ -1,224 +1,693 @@
 """WWL driver and header layout"""
 
+import collections
+import math
+import os
+import sys
+
 import gdstk
 
-from draw import (CHANNEL_GAP, DRIVER_STRAP, GLOBAL_TRACKS, KICK_REGIONS, N_BOTTOM, NAND_N, NAND_P, PORTS_LEFT,
-                  RAIL_Y, SLOT_MARGIN, TRACK_PITCH, TRACK_WIDTH, box, mos, nfet, pfet, poly_contact, snap, square,
-                  tie_row, via_stack)
+from draw import LAYERS, RAIL_WIDTH, ROW_HEIGHT, box, label, snap, square
+
+# bands of a row: n band, gate pads, p band; a tall device fills the row and takes its gates out at one end
+N_BOTTOM, N_TOP = 0.40, 1.40
+PAD_Y = 1.675
+P_BOTTOM, P_TOP = 2.0, 3.0
+TALL_P_BOTTOM = 0.815
+TALL_N_TOP = 2.615
+
+# met1 rows, the pads of tall devices on the first and last, and met3 rows for the nets that cross the driver
+ROWS = (0.54, 1.10, 2.075, 2.475, 2.89)
+LONG = (0.35, 0.98, 1.61, 2.24, 2.87)
+
+# height that a diffusion of each kind may take
+SPAN = {"n": (N_BOTTOM, N_TOP), "p": (P_BOTTOM, P_TOP), "N": (N_BOTTOM, TALL_N_TOP), "P": (TALL_P_BOTTOM, P_TOP)}
+
+# li of a diffusion node stays clear of the gate pads
+REACH = {"n": (0.0, 1.335), "p": (2.015, ROW_HEIGHT), "N": (0.0, 2.55), "P": (0.88, ROW_HEIGHT)}
+
+# wells, taps and implants
+WELL_BOTTOM = {"p": 1.755, "P": 0.635}
+WELL_STRIP = 2.96
+WELL_TOP = ROW_HEIGHT + 0.42
+STRAP_WELL = 2.40
+TAP_HALF = 0.1
+TAP_INSET = 0.27
+IMPLANT_HALF = 0.255
+
+# diffusion
+END = 0.265
+CONTACT = 0.28
+PAD_PITCH = 0.48
+DIFF_GAP = 0.27
+WELL_GAP = 0.52
+
+# output straps
+STRAP_WIDTH = 0.3
+STRAP_PITCH = 0.6
+STRAP_SPAN = (0.8, 3.1)
+
+SPACING = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3}
 
 
-class Strip:
-    """Columns of devices above a shared rail and track plan, wired through one channel of tracks.
+class Fet:
+    """Gates on one diffusion, left to right.
 
-    Every diffusion faces the channel, so the rails take the long straps in li and the drops stay short. A column
-    holds an NMOS, a PMOS or both, and joins their gates when both have the same inputs in the same order.
+    kind is "n" or "p" for a device in its band, "N" or "P" for a tall one.
     """
 
-    def __init__(self, name, slots, left_ports=(), right_margin=0.0, band_margin=0.0, tap_inset=0.0,
-                 left_margin=0.0):
-        self.name, self.slots, self.left_ports = name, slots, set(left_ports)
-        self.right_margin, self.band_margin, self.tap_inset = right_margin, band_margin, tap_inset
-        self.left_margin = left_margin
-        devices = [device for slot in slots for device in slot["devices"]]
-        self.n_height = max(device.width for device in devices if device.kind == "n")
-        self.p_height = max(device.width for device in devices if device.kind == "p")
-        self.n_top = snap(N_BOTTOM + self.n_height)
+    def __init__(self, kind, lengths, gates, nodes, widths, gate_x, span, lvt):
+        self.kind, self.lengths, self.gates, self.nodes, self.lvt = kind, lengths, gates, nodes, lvt
+        self.widths, self.gate_x = widths, gate_x
+        self.x0, self.x1 = span
+        inner = [snap((left + right + lengths[index] / 2 - lengths[index + 1] / 2) / 2)
+                 for index, (left, right) in enumerate(zip(gate_x, gate_x[1:]))]
+        self.node_x = [snap(self.x0 + 0.125)] + inner + [snap(self.x1 - 0.125)]
+        self.terminals = {}
 
-        # place once to learn each track's span, then pack the tracks into rows
-        self.rows = [[]]
-        self.place()
-        self.rows = pack([(0.2 if net in self.left_ports else low, high, net)
-                          for net, (low, high) in self.track_x.items() if net not in GLOBAL_TRACKS])
+    def extent(self, width):
+        if self.kind in "nN":
+            return N_BOTTOM, N_BOTTOM + width
+        return P_TOP - width, P_TOP
 
-        # put the rows that serve the PMOS nearest to them, to shorten the drops
-        height = {net: sum(ys) / len(ys) for net, ys in self.terminal_y.items()}
-        self.rows.sort(key=lambda row: sum(height.get(net, 0) for net in row) / len(row))
-        self.place()
-        self.check_drops()
+    def node_width(self, index):
+        return min(self.widths[max(index - 1, 0)], self.widths[min(index, len(self.widths) - 1)])
 
-    def place(self):
-        self.cell = gdstk.Cell(self.name)
-        self.track_y = dict(GLOBAL_TRACKS)
-        first = N_BOTTOM + self.n_height + CHANNEL_GAP
-        for index, row in enumerate(self.rows):
-            for net in row:
-                self.track_y[net] = snap(first + index * TRACK_PITCH)
-        last = first + (len(self.rows) - 1) * TRACK_PITCH
-        self.p_bottom = snap(last + CHANNEL_GAP)
-        self.p_top = snap(self.p_bottom + self.p_height)
-        self.rail_y = snap(self.p_top + 0.755)
-        self.top = snap(self.p_top + 1.14)
-        self.track_x, self.metal2, self.vias, self.terminal_y = {}, [], {}, {}
-        self.draw()
 
-    def drop(self, net, x, y):
-        """Take one terminal to its track."""
-        cell = self.cell
-        track = self.track_y.get(net, y)
-        half = 0.07 if abs(y - track) > 0.8 else 0.13
-        box(cell, "met2", x - half, min(y, track), x + half, max(y, track))
-        near = [other for other in self.vias.get((net, track), []) if abs(other - x) < 0.35]
-        if near:
-            box(cell, "met2", min(near[0], x) - 0.13, track - 0.16, max(near[0], x) + 0.13, track + 0.16)
-        else:
-            square(cell, "via", x, track, 0.15)
-            square(cell, "met2", x, track, 0.26, 0.32)
-            square(cell, "met1", x, track, 0.32, 0.26)
-            self.vias.setdefault((net, track), []).append(x)
-        self.metal2 += [(x - half, min(y, track), x + half, max(y, track), net),
-                        (x - 0.13, y - 0.16, x + 0.13, y + 0.16, net),
-                        (x - 0.13, track - 0.16, x + 0.13, track + 0.16, net)]
-        low, high = self.track_x.get(net, (x, x))
-        self.track_x[net] = (min(low, x), max(high, x))
-        self.terminal_y.setdefault(net, []).append(y)
+class Driver:
+    def __init__(self):
+        self.cell = gdstk.Cell("wwl_driver")
+        self.shapes = collections.defaultdict(list)
+        self.tracks = collections.defaultdict(list)
+        self.diffs, self.lvt, self.npc, self.wells = [], [], [], []
 
-    def check_drops(self):
-        """Fail where drops of two nets come closer than the metal2 spacing.
+    # shapes
 
-        The test allows 0.139 um, so that pads exactly 0.14 um apart pass despite rounding.
-        """
-        shapes, clashes = sorted(self.metal2), set()
-        for index, (x0, y0, x1, y1, net) in enumerate(shapes):
-            for u0, v0, u1, v1, other in shapes[index + 1:]:
-                if u0 > x1 + 0.139:
-                    break
-                if other != net and v0 < y1 + 0.139 and y0 < v1 + 0.139:
-                    clashes.add(f"{net} and {other} near x = {x0:.2f}")
-        if clashes:
-            raise ValueError(f"drops in {self.name} meet: {'; '.join(sorted(clashes))}")
+    def rect(self, layer, net, x0, y0, x1, y1):
+        box(self.cell, layer, x0, y0, x1, y1)
+        if layer in SPACING:
+            self.shapes[layer].append((min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1), net))
 
-    def strap(self, node, x, bottom, top, kind):
-        """Tie a diffusion node to its rail in li."""
-        if node == "VSS" and kind == "n":
-            box(self.cell, "li", x - 0.085, RAIL_Y - 0.165, x + 0.085, top - 0.1)
-        elif node == "VDD" and kind == "p":
-            box(self.cell, "li", x - 0.085, bottom + 0.1, x + 0.085, self.rail_y + 0.165)
-        else:
-            raise ValueError(f"{node} cannot be strapped on a {kind} device")
+    def li(self, net, x0, y0, x1, y1):
+        self.rect("li", net, x0, y0, x1, y1)
 
-    def draw(self):
-        cell = self.cell
-        x = SLOT_MARGIN + self.left_margin
-        for slot in self.slots:
-            devices, shift = slot["devices"], slot["shift"]
-            span = max(device.span() + ((shift or 0) if device.kind == "p" else 0) for device in devices)
-            joined = len(devices) == 2 and devices[0].gates == devices[1].gates
-            gates = []
-            for device in devices:
-                if shift is None:
-                    offset = x + (span - device.span()) / 2
-                else:
-                    offset = x + (shift if device.kind == "p" else 0)
-                y0 = self.n_top - device.width if device.kind == "n" else self.p_bottom + device.width
-                gates = list(zip(device.layout(offset)[0], device.gates))
-                terminals = mos(cell, device, offset, y0, gate_pads=not joined)
-                for net, tx, ty, what, extent in terminals:
-                    if net in ("VSS", "VDD") and what == "diff":
-                        self.strap(net, tx, extent[0], extent[1], device.kind)
-                        continue
-                    via_stack(cell, tx, ty)
-                    self.drop(net, tx, ty)
-            if joined:
-                length = min(device.length for device in devices)
-                for gate_x, net in gates:
-                    self.join_gate(net, gate_x, length)
-            x += span + 2 * SLOT_MARGIN
-        self.width = snap(x - SLOT_MARGIN + self.right_margin)
-        self.draw_tracks()
-        self.draw_bands()
+    def mcon(self, net, x, y):
+        square(self.cell, "mcon", x, y, 0.17)
+        self.rect("met1", net, x - 0.165, y - 0.13, x + 0.165, y + 0.13)
 
-    def join_gate(self, net, x, length):
-        """Run one gate from the NMOS to the PMOS above it, contacted on its input track."""
-        box(self.cell, "poly", x - length / 2, self.n_top, x + length / 2, self.p_bottom)
-        track = self.track_y.get(net, (self.n_top + self.p_bottom) / 2)
-        poly_contact(self.cell, x, track)
-        via_stack(self.cell, x, track, metal2=False)
-        low, high = self.track_x.get(net, (x, x))
-        self.track_x[net] = (min(low, x), max(high, x))
+    def via(self, net, x, y):
+        square(self.cell, "via", x, y, 0.15)
+        self.rect("met1", net, x - 0.165, y - 0.13, x + 0.165, y + 0.13)
+        self.rect("met2", net, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+
+    def via2(self, net, x, y):
+        square(self.cell, "via2", x, y, 0.2)
+        self.rect("met2", net, x - 0.14, y - 0.185, x + 0.14, y + 0.185)
+        self.rect("met3", net, x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+
+    def m2(self, net, x, y0, y1):
+        self.rect("met2", net, x - 0.07, y0, x + 0.07, y1)
+
+    def riser(self, net, x, y0, y1):
+        """met2 between two via landings, filled to their width where a narrow line would leave notches."""
+        low, high = min(y0, y1), max(y0, y1)
+        half = 0.14 if high - low < 0.56 else 0.07
+        self.rect("met2", net, x - half, low, x + half, high)
+
+    def at(self, net, y, x):
+        """Put x on the met1 track of the net at height y."""
+        self.tracks[("met1", net, y)].append(x)
+
+    def at3(self, net, y, x):
+        self.tracks[("met3", net, y)].append(x)
+
+    def drop(self, net, x, row, pad):
+        """A met2 line from the net's row down or up to one of its gate pads."""
+        self.via(net, x, row)
+        self.via(net, x, pad)
+        self.riser(net, x, row, pad)
+        self.at(net, row, x)
+
+    def lift(self, net, x, row, long):
+        """Take a net from its met1 row to its met3 row."""
+        self.via(net, x, row)
+        self.via2(net, x, long)
+        self.riser(net, x, row, long)
+        self.at(net, row, x)
+        self.at3(net, long, x)
+
+    def down(self, net, x, long, pad):
+        """Take a net from its met3 row to a gate pad."""
+        self.via2(net, x, long)
+        self.via(net, x, pad)
+        self.riser(net, x, long, pad)
+        self.at3(net, long, x)
+
+    # devices
+
+    def fet(self, kind, length, gates, nodes, widths, x0=None, gate_x=None, span=None, regions=None, lvt=False,
+            contacts=None, limits=None):
+        """Draw one diffusion with its gates and node contacts."""
+        widths = widths if isinstance(widths, list) else [widths] * len(gates)
+        lengths = length if isinstance(length, list) else [length] * len(gates)
+        if gate_x is None:
+            gate_x, x = [], x0 + END + lengths[0] / 2
+            for index in range(len(gates)):
+                gate_x.append(snap(x))
+                if index < len(gates) - 1:
+                    step = regions[index] if regions else self.region(gates, nodes, index, lengths)
+                    if widths[index] != widths[index + 1]:
+                        step = max(step, 0.335)
+                    x += (lengths[index] + lengths[index + 1]) / 2 + step
+        span = span or (snap(gate_x[0] - lengths[0] / 2 - END), snap(gate_x[-1] + lengths[-1] / 2 + END))
+        fet = Fet(kind, lengths, gates, nodes, widths, gate_x, span, lvt)
+
+        # diffusion and gates, a rectangle for each finger
+        steps = [fet.x0]
+        for index in range(1, len(gate_x)):
+            left, right = widths[index - 1], widths[index]
+            if left == right:
+                steps.append(fet.node_x[index])
+                continue
+            # A step in the diffusion keeps the wider finger's full overhang and clears the narrower gate.
+            assert abs(left - right) >= 0.15, f"a step of {abs(left - right):.3f} um in the diffusion"
+            if left > right:
+                steps.append(snap(gate_x[index - 1] + lengths[index - 1] / 2 + 0.255))
+            else:
+                steps.append(snap(gate_x[index] - lengths[index] / 2 - 0.255))
+        steps.append(fet.x1)
+        for index, (x, length) in enumerate(zip(gate_x, lengths)):
+            left, right = steps[index], steps[index + 1]
+            y0, y1 = fet.extent(widths[index])
+            box(self.cell, "diff", left, y0, right, y1)
+            box(self.cell, "poly", x - length / 2, y0 - 0.13, x + length / 2, y1 + 0.13)
+            self.diffs.append((left, y0, right, y1, kind))
+        low = min(fet.extent(width)[0] for width in widths)
+        high = max(fet.extent(width)[1] for width in widths)
+        if lvt:
+            # Band devices carry their threshold layer to the pad row, so that it merges with the other band's.
+            bottom = PAD_Y if kind == "p" else low - 0.18
+            top = PAD_Y if kind == "n" else high + 0.18
+            self.lvt.append((fet.x0, bottom, fet.x1, top))
+        if kind in "pP":
+            self.wells.append((fet.x0 - 0.18, WELL_BOTTOM[kind], fet.x1 + 0.18, WELL_TOP))
+
+        # contact every node that has a net
+        for index, net in enumerate(nodes):
+            if net is None:
+                continue
+            y0, y1 = fet.extent(fet.node_width(index))
+            reach = (limits or {}).get(index, REACH[kind])
+            low, high = max(y0 + 0.06, reach[0] + 0.08), min(y1 - 0.06, reach[1] - 0.08)
+            count = int((high - low - 0.17) / 0.34 + 1e-6) + 1
+            if high - low < 0.17:
+                raise ValueError(f"no room for a contact on {net} at x = {fet.node_x[index]:.3f}")
+            first = snap((low + high) / 2 - (count - 1) * 0.17)
+            for x in (contacts or {}).get(index, [fet.node_x[index]]):
+                for step in range(count):
+                    square(self.cell, "licon", x, first + step * 0.34, 0.17)
+                bottom, top = first - 0.165, first + (count - 1) * 0.34 + 0.165
+                if net == "VSS" and kind in "nN":
+                    bottom = 0
+                if net == "VDD" and kind in "pP":
+                    top = ROW_HEIGHT
+                self.li(net, x - 0.085, bottom, x + 0.085, top)
+                fet.terminals.setdefault(index, []).append([net, x, bottom, top])
+        return fet
+
+    @staticmethod
+    def region(gates, nodes, index, lengths):
+        base = 0.21 if nodes[index + 1] is None else CONTACT
+        if gates[index] == gates[index + 1]:
+            return base
+        return round(max(base, PAD_PITCH - (lengths[index] + lengths[index + 1]) / 2), 3)
+
+    def pad(self, net, gates, x, y=PAD_Y, landing=True):
+        """Run gates to a poly bar at height y and contact it once at x."""
+        lows, highs = [x - 0.135], [x + 0.135]
+        for fet, index in gates:
+            gx, half = fet.gate_x[index], fet.lengths[index] / 2
+            y0, y1 = fet.extent(fet.widths[index])
+            if y > y1:
+                box(self.cell, "poly", gx - half, y1, gx + half, y)
+            else:
+                box(self.cell, "poly", gx - half, y, gx + half, y0)
+            lows.append(gx - half)
+            highs.append(gx + half)
+        box(self.cell, "poly", min(lows), y - 0.165, max(highs), y + 0.165)
+        square(self.cell, "licon", x, y, 0.17)
+        self.li(net, x - 0.085, y - 0.17, x + 0.085, y + 0.17)
+        self.npc.append((x - 0.185, y - 0.185, x + 0.185, y + 0.185))
+        if landing:
+            self.mcon(net, x, y)
+
+    def terminal(self, fet, index, which=0):
+        return fet.terminals[index][which]
+
+    def reach(self, fet, index, y, which=0, track=True):
+        """Run a node's li to height y and contact the met1 there."""
+        net, x, bottom, top = terminal = self.terminal(fet, index, which)
+        terminal[2], terminal[3] = min(bottom, y - 0.085), max(top, y + 0.085)
+        self.li(net, x - 0.085, terminal[2], x + 0.085, terminal[3])
+        self.mcon(net, x, y)
+        if track:
+            self.at(net, y, x)
+        return x
+
+    def join(self, lower, upper, index):
+        """Run the li of a node straight from the n band to the p band."""
+        below, above = self.terminal(lower, index), self.terminal(upper, index)
+        assert below[0] == above[0] and abs(below[1] - above[1]) < 1e-6, (below, above)
+        self.li(below[0], below[1] - 0.085, below[3], below[1] + 0.085, above[2])
+        below[3] = above[3]
+        above[2] = below[2]
+
+    # finishing
 
     def draw_tracks(self):
-        """Draw the channel's tracks."""
-        for row in self.rows:
-            for net in row:
-                low, high = self.track_x[net]
-                low = 0.2 if net in self.left_ports else low
-                y = self.track_y[net]
-                box(self.cell, "met1", low - 0.2, y - TRACK_WIDTH / 2, high + 0.2, y + TRACK_WIDTH / 2)
+        for (layer, net, y), xs in self.tracks.items():
+            half = 0.13 if layer == "met1" else 0.165
+            low, high = max(min(xs) - 0.165, 0), max(xs) + 0.165
+            self.rect(layer, net, low, y - half, high, y + half)
 
-    def draw_bands(self):
-        cell, width, end = self.cell, self.width, self.width - self.band_margin
-        box(cell, "nsdm", 0, N_BOTTOM - 0.125, end, N_BOTTOM + self.n_height + 0.125)
-        box(cell, "psdm", 0, self.p_bottom - 0.125, end, self.p_top + 0.3)
-        box(cell, "nwell", 0, self.p_bottom - 0.3, width, self.top)
+    def check(self):
+        """Fail where li or metal of two nets comes closer than its spacing."""
+        clashes = set()
+        for layer, rule in SPACING.items():
+            shapes = sorted(self.shapes[layer])
+            for index, (x0, y0, x1, y1, net) in enumerate(shapes):
+                for u0, v0, u1, v1, other in shapes[index + 1:]:
+                    if u0 > x1 + rule:
+                        break
+                    if other == net:
+                        continue
+                    gap = math.hypot(max(0, u0 - x1, x0 - u1), max(0, v0 - y1, y0 - v1))
+                    if gap < rule - 1e-6:
+                        clashes.add(f"{layer} of {net} and {other} near ({max(x0, u0):.3f}, {max(y0, v0):.3f})")
+        if clashes:
+            raise ValueError("wwl_driver: " + "; ".join(sorted(clashes)))
 
-        # tie the well to the VDD rail
-        box(cell, "nsdm", 0, self.p_top + 0.3, width, self.top - 0.055)
-        box(cell, "tap", 0.3, self.p_top + 0.55, width - self.tap_inset, self.p_top + 0.96)
-        tie_row(cell, 0.3, width - self.tap_inset, self.rail_y, 0, width)
+    def draw_wells(self, width, strap_x):
+        """Wells, implants and threshold layers, merged where their spacing rules ask for it."""
+        cell = self.cell
+
+        # n-well over every PMOS and along the VDD rail, closed over gaps that no NMOS needs
+        wells = [gdstk.rectangle((x0, y0), (x1, y1)) for x0, y0, x1, y1 in self.wells]
+        wells.append(gdstk.rectangle((0, WELL_STRIP), (width, WELL_TOP)))
+        wells.append(gdstk.rectangle((strap_x, STRAP_WELL), (width, WELL_TOP)))
+        closed = gdstk.offset(gdstk.offset(wells, 0.64, join="miter", use_union=True), -0.64, join="miter")
+        keep_out = [gdstk.rectangle((x0 - 0.34, y0 - 0.34), (x1 + 0.34, y1 + 0.34))
+                    for x0, y0, x1, y1, kind in self.diffs if kind in "nN"]
+        well = gdstk.boolean(gdstk.boolean(closed, keep_out, "not"), wells, "or")
+        well = gdstk.boolean(well, gdstk.rectangle((0, -1), (width, WELL_TOP)), "and")
+        self.add(well, "nwell")
+
+        # implants: p+ over the well and the VSS tap, n+ elsewhere
+        inner = gdstk.rectangle((0, IMPLANT_HALF), (width, ROW_HEIGHT - IMPLANT_HALF))
+        p_plus = self.opened(gdstk.boolean(well, inner, "and"), 0.19)
+        n_plus = self.opened(gdstk.boolean(inner, p_plus, "not"), 0.19)
+        self.add(p_plus + [gdstk.rectangle((0, -IMPLANT_HALF), (width, IMPLANT_HALF))], "psdm")
+        self.add(n_plus + [gdstk.rectangle((0, ROW_HEIGHT - IMPLANT_HALF), (width, ROW_HEIGHT + IMPLANT_HALF))],
+                 "nsdm")
+
+        # threshold and nitride cut layers, merged across gaps narrower than their spacing
+        lvt, bridges = sorted(self.lvt), []
+        for (x0, y0, x1, y1), (u0, v0, u1, v1) in zip(sorted(self.lvt), sorted(self.lvt)[1:]):
+            if 0 < u0 - x1 < 0.38:
+                low, high = max(y0, v0), min(y1, v1)
+                bridges.append((x1, low, u0, high) if high - low >= 0.38 else (x0, min(y0, v0), u1, max(y1, v1)))
+        for shapes, layer, distance in ((lvt + bridges, "lvtn", 0.19), (self.npc, "npc", 0.135)):
+            rectangles = [gdstk.rectangle((x0, y0), (x1, y1)) for x0, y0, x1, y1 in shapes]
+            self.add(gdstk.offset(gdstk.offset(rectangles, distance, join="miter", use_union=True), -distance,
+                                  join="miter"), layer)
+
+    @staticmethod
+    def opened(polygons, distance):
+        return gdstk.offset(gdstk.offset(polygons, -distance, join="miter", use_union=True), distance, join="miter")
+
+    def add(self, polygons, layer):
+        merged = gdstk.boolean(polygons, [], "or", layer=LAYERS[layer][0], datatype=LAYERS[layer][1])
+        for polygon in merged:
+            polygon.points[:] = [(snap(x), snap(y)) for x, y in polygon.points]
+            self.cell.add(polygon)
+
+    def draw_rails(self, width):
+        """Taps and rails shared with the mirrored rows above and below."""
+        for y, net in ((0, "VSS"), (ROW_HEIGHT, "VDD")):
+            box(self.cell, "tap", TAP_INSET, y - TAP_HALF, width - TAP_INSET, y + TAP_HALF)
+            self.li(net, 0, y - 0.085, width, y + 0.085)
+            self.rect("met1", net, 0, y - RAIL_WIDTH / 2, width, y + RAIL_WIDTH / 2)
+            count = int((width - 2 * TAP_INSET - 0.41) / 0.68) + 1
+            start = snap(width / 2 - (count - 1) * 0.34)
+            for index in range(count):
+                square(self.cell, "licon", start + index * 0.68, y, 0.17)
+                square(self.cell, "mcon", start + index * 0.68, y, 0.17)
+        box(self.cell, "boundary", 0, 0, width, ROW_HEIGHT)
+
+    def probes(self):
+        """A point on the met1 of each probed net, for a check of the driver alone."""
+        for net in ("P1_GATE", "N1_GATE"):
+            (layer, _, y), xs = next(item for item in self.tracks.items() if item[0][:2] == ("met1", net))
+            yield net, min(xs), y
+
+    # placement
+
+    def start(self, *kinds):
+        """The left edge for a new diffusion of the given kinds, clear of those already drawn beside it."""
+        edge = 0.3
+        for kind in kinds:
+            low, high = SPAN[kind]
+            for x0, y0, x1, y1, other in self.diffs:
+                same = (kind in "nN") == (other in "nN")
+                gap = DIFF_GAP if same else WELL_GAP
+                if y0 < high + gap and low < y1 + gap:
+                    edge = max(edge, x1 + gap)
+        return snap(edge)
 
 
-def pack(spans):
-    """Share rows between tracks that keep 0.6 um apart, longest tracks first."""
-    rows, ends = [], []
-    for low, high, net in sorted(spans, key=lambda span: span[0] - span[1]):
-        for index, row in enumerate(rows):
-            if all(low - other_high >= 0.6 or other_low - high >= 0.6 for other_low, other_high in ends[index]):
-                row.append(net)
-                ends[index].append((low, high))
-                break
-        else:
-            rows.append([net])
-            ends.append([(low, high)])
-    return rows
+def inverters(d, rows):
+    """EN, FLOAT and the float buffer: PMOS over NMOS on shared gates, outputs straight through the pad row."""
+    columns = []
+    for gate, output, count, p_width, n_width in (("EN_B", "en", 3, 0.835, 0.5),
+                                                  ("FLOAT_B", "float_row", 4, 0.875, 0.5),
+                                                  ("float_row", "float_b_buf", 2, 0.84, 1.0)):
+        nodes = [("VDD", output)[(index + (count % 2)) % 2] for index in range(count + 1)]
+        p = d.fet("p", 0.35, [gate] * count, nodes, p_width, x0=d.start("p", "n"), lvt=True)
+        n = d.fet("n", 0.15, [gate] * count, [net if net != "VDD" else "VSS" for net in nodes], n_width,
+                  gate_x=p.gate_x, span=(p.x0, p.x1), lvt=True)
+        for index, net in enumerate(nodes):
+            if net == output:
+                d.join(n, p, index)
+        columns.append((p, n))
+    (enable, _), (floating, _), (buffer, _) = columns
+
+    # inputs from the left edge, each contacted over a source
+    d.pad("EN_B", [(fet, index) for fet in columns[0] for index in range(3)], enable.node_x[1])
+    d.at("EN_B", rows[0], 0)
+    d.drop("EN_B", enable.node_x[1], rows[0], PAD_Y)
+    d.pad("FLOAT_B", [(fet, index) for fet in columns[1] for index in range(4)], floating.node_x[2])
+    d.at("FLOAT_B", rows[1], 0)
+    d.drop("FLOAT_B", floating.node_x[2], rows[1], PAD_Y)
+    d.pad("float_row", [(fet, index) for fet in columns[2] for index in range(2)], buffer.node_x[2])
+
+    # outputs
+    for index in (0, 2):
+        d.reach(enable, index, rows[2])
+    d.lift("en", enable.node_x[2], rows[2], LONG[3])
+    for index in (1, 3):
+        d.reach(floating, index, rows[3])
+    d.drop("float_row", buffer.node_x[2], rows[3], PAD_Y)
+    d.reach(buffer, 1, rows[4])
 
 
-def slot(*devices, shift=None):
-    return {"devices": list(devices), "shift": shift}
+def predriver(d, rows):
+    """P1's predriver: DP3 and DP1 in one p band diffusion, the NMOS stack under the inner gates."""
+    gates = ["float_b_buf"] * 2 + ["en"] * 4 + ["float_b_buf"] * 2
+    nodes = ["VDD", "predrive"] * 4 + ["VDD"]
+    p = d.fet("p", 0.35, gates, nodes, 0.875, x0=d.start("p", "n"), lvt=True)
+    x = p.node_x
+
+    # The NMOS gates sit under PMOS gates of their own net, and the predrive node is contacted where the PMOS
+    # drains are, so both join straight through the pad row.
+    g = p.gate_x
+    n = d.fet("n", 0.15, ["float_b_buf", "en", "en", "float_b_buf"], ["VSS", "drive_n", "predrive", "drive_n", "VSS"],
+              1.0, gate_x=[g[1], g[2], g[5], g[6]], lvt=True, contacts={2: [x[3], x[5]]})
+    for index, which in ((3, 0), (5, 1)):
+        below, above = d.terminal(n, 2, which), d.terminal(p, index)
+        d.li("predrive", below[1] - 0.085, below[3], below[1] + 0.085, above[2])
+    d.pad("float_b_buf", [(p, 0), (p, 1), (n, 0)], x[0])
+    d.pad("en", [(p, index) for index in range(2, 6)] + [(n, 1), (n, 2)], x[4])
+    d.pad("float_b_buf", [(p, 6), (p, 7), (n, 3)], x[8])
+
+    d.drop("float_b_buf", x[0], rows[4], PAD_Y)
+    d.drop("float_b_buf", x[8], rows[4], PAD_Y)
+    d.down("en", x[4], LONG[3], PAD_Y)
+    for index in (1, 3, 5, 7):
+        d.reach(p, index, rows[2])
+    for index in (1, 3):
+        d.reach(n, index, rows[0])
+
+
+def chain(d, rows):
+    """The kick delay: four inverters, each driving the next one's gate pad in li along the pad row."""
+    stages = []
+    for name, lvt in (("late1", False), ("late2", False), ("late_b", False), ("late", True)):
+        source = stages[-1][2] if stages else "float_row"
+        x0 = d.start("p", "n")
+        p = d.fet("p", 0.35 if lvt else 0.15, [source], ["VDD", name], 0.84 if lvt else 0.42, x0=x0, lvt=lvt)
+        n = d.fet("n", 0.15, [source], ["VSS", name], 0.42, gate_x=p.gate_x, span=(p.x0, p.x1), lvt=lvt)
+        d.join(n, p, 1)
+        d.pad(source, [(p, 0), (n, 0)], p.node_x[0], landing=not stages)
+        if stages:
+            d.li(source, stages[-1][0].node_x[1] - 0.085, PAD_Y - 0.085, p.node_x[0], PAD_Y + 0.085)
+        stages.append((p, n, name))
+    first = stages[0][0]
+    d.drop("float_row", first.node_x[0], rows[3], PAD_Y)
+
+    # predrive leaves for met3 over the first output, where no other met2 runs
+    d.lift("predrive", first.node_x[1], rows[2], LONG[4])
+    d.reach(stages[2][0], 1, rows[4])
+    d.reach(stages[3][0], 1, rows[2])
+
+
+def gates(d, rows):
+    """The tie gate in the p band with its NMOS under two of its gates, then the kick gate's NMOS stack."""
+    p = d.fet("p", 0.35, ["late_b", "float_row", "float_row", "late"], ["VDD", "kick_b", "VDD", "tie_b", "VDD"], 0.84,
+              x0=d.start("p"), lvt=True)
+    x = p.node_x
+    n = d.fet("n", 0.15, ["float_row", "late"], ["tie_b", None, "VSS"], 0.84, gate_x=p.gate_x[2:], lvt=True)
+    d.pad("late_b", [(p, 0)], x[0])
+    d.pad("float_row", [(p, 1), (p, 2), (n, 0)], x[2])
+    d.pad("late", [(p, 3), (n, 1)], x[4])
+    d.drop("late_b", x[0], rows[4], PAD_Y)
+    d.drop("float_row", x[2], rows[3], PAD_Y)
+    d.drop("late", x[4], rows[2], PAD_Y)
+
+    # the PMOS drains reach down through the pad row, kick_b past the end of the NMOS, tie_b over its inner node
+    d.reach(p, 1, rows[0])
+    d.reach(p, 3, rows[1])
+    d.reach(n, 0, rows[1])
+
+    # tie_b climbs to the pad row past the last pad, which is free over the tall devices up to the tie device
+    jog = snap(x[4] + PAD_PITCH)
+    d.drop("tie_b", jog, rows[1], PAD_Y)
+    d.at("tie_b", PAD_Y, jog)
+
+    # kick gate NMOS: tall, its two kick_n nodes joined on a row
+    kick = d.fet("N", 0.15, ["late_b", "float_row", "float_row", "late_b"], ["VSS", "kick_n", "kick_b", "kick_n", "VSS"],
+                 1.5, x0=d.start("N"), lvt=True, limits={2: (0, 2.22)})
+    g, x = kick.gate_x, kick.node_x
+    d.pad("late_b", [(kick, 0)], g[0], ROWS[4])
+    d.pad("late_b", [(kick, 3)], g[3], ROWS[4])
+    d.at("late_b", rows[4], g[0])
+    d.at("late_b", rows[4], g[3])
+
+    # The float_row bar drops to its row in li, so that late_b's row passes over it.
+    d.pad("float_row", [(kick, 1), (kick, 2)], x[2], ROWS[4], landing=False)
+    d.li("float_row", x[2] - 0.085, rows[3] - 0.085, x[2] + 0.085, ROWS[4])
+    d.mcon("float_row", x[2], rows[3])
+    d.lift("float_row", x[2], rows[3], LONG[2])
+    d.reach(kick, 2, rows[0])
+    d.reach(kick, 1, rows[1])
+    d.reach(kick, 3, rows[1])
+
+
+def transfer(d, rows):
+    """The transmission gate, the kick device and the final PMOS, all tall."""
+    tn = d.fet("N", 0.15, ["late_b"], ["predrive", "P1_GATE"], 2.0, x0=d.start("N"))
+    d.pad("late_b", [(tn, 0)], tn.node_x[1], ROWS[4])
+    d.at("late_b", rows[4], tn.node_x[1])
+    d.reach(tn, 0, rows[3])
+    d.lift("predrive", tn.node_x[0], rows[3], LONG[4])
+    d.reach(tn, 1, rows[1])
+
+    # The kick device has seven narrow fingers to fit the row, with P1's gate on one end for the PMOS half of the
+    # transmission gate.
+    kick = d.fet("P", [0.25] * 7 + [0.35], ["kick_b"] * 7 + ["late"], ["VDD", "P1_GATE"] * 4 + ["predrive"],
+                 [1.715] * 7 + [2.0], x0=d.start("P"))
+    x = kick.node_x
+    d.pad("kick_b", [(kick, index) for index in range(7)], x[0], ROWS[0])
+    d.at("kick_b", rows[0], x[0])
+    d.pad("late", [(kick, 7)], kick.gate_x[7], ROWS[0])
+    d.drop("late", kick.gate_x[7], rows[2], ROWS[0])
+    for index in (1, 3, 5, 7):
+        d.reach(kick, index, rows[1])
+    d.reach(kick, 8, rows[4], track=False)
+    d.lift("predrive", x[8], rows[4], LONG[4])
+
+    final = d.fet("P", 0.15, ["P1_GATE"] * 4, ["VDD", "WWL", "VDD", "WWL", "VDD"], 2.0, x0=d.start("P"))
+    d.pad("P1_GATE", [(final, index) for index in range(4)], final.node_x[2], ROWS[0])
+    d.drop("P1_GATE", final.node_x[2], rows[1], ROWS[0])
+    for index in (1, 3):
+        d.reach(final, index, rows[2])
+
+
+def sense(d, rows):
+    """The tie device and P1's gate sense inverter."""
+    tie = d.fet("p", 0.15, ["tie_b"], ["P1_GATE", "WWL"], 0.42, x0=d.start("p"))
+    d.pad("tie_b", [(tie, 0)], tie.node_x[1])
+    d.at("tie_b", PAD_Y, tie.node_x[1])
+    d.reach(tie, 0, rows[1])
+    d.reach(tie, 1, rows[4], track=False)
+    d.drop("WWL", tie.node_x[1], rows[2], rows[4])
+
+    p = d.fet("p", 0.15, ["P1_GATE"], ["VDD", "p1_sense"], 1.0, x0=d.start("p", "n"))
+    n = d.fet("n", 0.15, ["P1_GATE"], ["VSS", "p1_sense"], 0.42, gate_x=p.gate_x, span=(p.x0, p.x1))
+    d.join(n, p, 1)
+    d.pad("P1_GATE", [(p, 0), (n, 0)], p.node_x[0])
+    d.drop("P1_GATE", p.node_x[0], rows[1], PAD_Y)
+    d.reach(p, 1, rows[3])
+
+
+def pull_down(d, rows):
+    """N1 with the WWL ballast on its VSS end, and N1's gate pull-up stack."""
+    n1 = d.fet("N", [0.5, 0.15, 0.15, 0.15], ["WWL"] + ["N1_GATE"] * 3, ["VSS", "VSS", "WWL", "VSS", "WWL"],
+               [1.0] + [1.665] * 3, x0=d.start("N"))
+    g, x = n1.gate_x, n1.node_x
+    d.pad("WWL", [(n1, 0)], g[0], ROWS[4])
+    d.drop("WWL", g[0], rows[2], ROWS[4])
+    d.pad("N1_GATE", [(n1, index) for index in (1, 2, 3)], x[3], ROWS[4])
+    d.at("N1_GATE", rows[4], x[3])
+    for index in (2, 4):
+        d.reach(n1, index, rows[2])
+    d.lift("WWL", x[4], rows[2], LONG[4])
+
+    # the two n1_p nodes are joined on a row
+    up = d.fet("P", 0.35, ["en", "p1_sense", "p1_sense", "en"], ["VDD", "n1_p", "N1_GATE", "n1_p", "VDD"], 2.0,
+               x0=d.start("P"), lvt=True)
+    g, x = up.gate_x, up.node_x
+    for index in (0, 3):
+        d.pad("en", [(up, index)], g[index], ROWS[0])
+        d.down("en", g[index], LONG[3], ROWS[0])
+    d.pad("p1_sense", [(up, 1), (up, 2)], x[2], ROWS[0])
+    d.drop("p1_sense", x[2], rows[3], ROWS[0])
+    d.reach(up, 1, rows[1])
+    d.reach(up, 3, rows[1])
+    d.reach(up, 2, rows[4])
+
+
+def header(d, rows):
+    """N1's gate pull-downs and the header inverter, then the header."""
+    n = d.fet("n", 0.15, ["en", "en", "float_row"], ["N1_GATE", "VSS", "N1_GATE", "VSS"], [1.0, 1.0, 0.42],
+              x0=d.start("n"), lvt=True)
+    x = n.node_x
+    d.pad("en", [(n, 0), (n, 1)], x[1])
+    d.down("en", x[1], LONG[3], PAD_Y)
+    d.pad("float_row", [(n, 2)], x[3])
+    d.down("float_row", x[3], LONG[2], PAD_Y)
+    d.reach(n, 0, rows[1])
+    d.reach(n, 2, rows[1])
+    d.reach(n, 0, rows[3])
+    d.reach(n, 0, rows[4])
+
+    # The inverter PMOS turns its source to the right, so that its pad clears float_row's.
+    start = max(d.start("p"), snap(x[3] + 0.18))
+    rip = d.fet("p", 0.35, ["HEADER_B"], ["header_off", "VDD"], 0.84, x0=start, lvt=True)
+    d.pad("HEADER_B", [(rip, 0)], rip.node_x[1])
+    d.down("HEADER_B", rip.node_x[1], LONG[0], PAD_Y)
+    d.reach(rip, 0, rows[2])
+
+    stack = d.fet("N", 0.15, ["HEADER_B", "N1_GATE", "N1_GATE", "HEADER_B"],
+                  ["header_off", "rin_n", "VSS", "rin_n", "header_off"], 1.25, x0=d.start("N"), lvt=True,
+                  limits={2: (0, 2.22)})
+    g, x = stack.gate_x, stack.node_x
+    for index in (0, 3):
+        d.pad("HEADER_B", [(stack, index)], g[index], ROWS[4])
+        d.down("HEADER_B", g[index], LONG[0], ROWS[4])
+    d.pad("N1_GATE", [(stack, 1), (stack, 2)], x[2], ROWS[4], landing=False)
+    d.li("N1_GATE", x[2] - 0.085, rows[3] - 0.085, x[2] + 0.085, ROWS[4])
+    d.mcon("N1_GATE", x[2], rows[3])
+    d.at("N1_GATE", rows[3], x[2])
+    for index in (1, 3):
+        d.reach(stack, index, rows[1])
+    for index in (0, 4):
+        d.reach(stack, index, rows[2])
+
+    hdr = d.fet("P", 0.15, ["header_off"] * 8, ["VDD", "VVDD"] * 4 + ["VDD"], 2.0, x0=d.start("P"))
+    x = hdr.node_x
+    d.pad("header_off", [(hdr, index) for index in range(8)], x[4], ROWS[0])
+    d.drop("header_off", x[4], rows[2], ROWS[0])
+    for index in (1, 3, 5, 7):
+        d.reach(hdr, index, rows[3])
+    d.lift("VVDD", x[7], rows[3], LONG[3])
+
+
+def read_buffer(d, rows):
+    """The RWL buffer, its NMOS under the second PMOS finger."""
+    p = d.fet("p", 0.15, ["RWL_B"] * 2, ["VDD", "RWL", "VDD"], 1.0, x0=d.start("p"))
+    n = d.fet("n", 0.15, ["RWL_B"], ["RWL", "VSS"], 1.0, gate_x=p.gate_x[1:], span=(p.node_x[1] - 0.125, p.x1))
+    below, above = d.terminal(n, 0), d.terminal(p, 1)
+    d.li("RWL", below[1] - 0.085, below[3], below[1] + 0.085, above[2])
+    d.pad("RWL_B", [(p, 0), (p, 1), (n, 0)], p.node_x[0])
+    d.down("RWL_B", p.node_x[0], LONG[1], PAD_Y)
+    d.reach(p, 1, rows[1])
+    return p.x1
 
 
 def driver():
-    """The WWL driver and header, inputs at the left and the final stage next to the cells.
+    """The WWL driver, header and RWL buffer on one row, inputs at the left and output straps at the right."""
+    d = Driver()
+    rows = ROWS
+    inverters(d, rows)
+    predriver(d, rows)
+    chain(d, rows)
+    gates(d, rows)
+    transfer(d, rows)
+    sense(d, rows)
+    pull_down(d, rows)
+    header(d, rows)
+    end = read_buffer(d, rows)
 
-    A series pair is drawn as one stack on a shared diffusion and named after its rail-side device, and so are
-    two parallel devices on a shared drain.
-    """
-    slots = [
-        slot(nfet("XWIN", 1.0, 0.15, ["RWL_B"], ["VSS", "RWL"]), pfet("XWIP", 2.0, 0.15, ["RWL_B"], ["VDD", "RWL"])),
-        slot(nfet("XRIN", 2.5, 0.15, ["HEADER_B"], ["VSS", "header_off"], lvt=True),
-             pfet("XRIP", 0.84, 0.35, ["HEADER_B"], ["VDD", "header_off"], lvt=True)),
-        slot(pfet("XHDR", 4.0, 0.15, ["header_off"] * 4, ["VDD", "VVDD", "VDD", "VVDD", "VDD"])),
-        slot(nfet("XEIN", 1.5, 0.15, ["EN_B"], ["VSS", "en"], lvt=True),
-             pfet("XEIP", 2.5, 0.35, ["EN_B"], ["VDD", "en"], lvt=True)),
-        slot(nfet("XFIN", 2.0, 0.15, ["FLOAT_B"], ["VSS", "float_row"], lvt=True),
-             pfet("XFIP", 3.5, 0.35, ["FLOAT_B"], ["VDD", "float_row"], lvt=True)),
-        slot(nfet("XBN1", 1.0, 0.15, ["en"], ["VSS", "N1_GATE"], lvt=True),
-             pfet("XBP2", 4.0, 0.35, ["float_row", "en"], ["VDD", None, "N1_GATE"], lvt=True)),
-        slot(nfet("XBN2", 0.42, 0.15, ["float_row"], ["VSS", "N1_GATE"], lvt=True),
-             pfet("XDP1", 0.84, 0.35, ["en"], ["VDD", "predrive"], lvt=True)),
-        slot(nfet("XFBN", 2.0, 0.15, ["float_row"], ["VSS", "float_b_buf"], lvt=True),
-             pfet("XFBP", 1.68, 0.35, ["float_row"], ["VDD", "float_b_buf"], lvt=True)),
-        slot(nfet("XDN1", 2.0, 0.15, ["float_b_buf", "en"], ["VSS", None, "predrive"], lvt=True),
-             pfet("XDP3", 3.5, 0.35, ["float_b_buf"], ["predrive", "VDD"], lvt=True), shift=0.0),
-        slot(nfet("XAN1", 0.42, 0.15, ["float_row"], ["VSS", "late1"]),
-             pfet("XAP1", 0.42, 0.15, ["float_row"], ["VDD", "late1"])),
-        slot(nfet("XAN2", 0.42, 0.15, ["late1"], ["VSS", "late2"]),
-             pfet("XAP2", 0.42, 0.15, ["late1"], ["VDD", "late2"])),
-        slot(nfet("XAN3", 0.42, 0.15, ["late2"], ["VSS", "late_b"]),
-             pfet("XAP3", 0.42, 0.15, ["late2"], ["VDD", "late_b"])),
-        slot(nfet("XAN4", 0.42, 0.15, ["late_b"], ["VSS", "late"], lvt=True),
-             pfet("XAP4", 0.84, 0.35, ["late_b"], ["VDD", "late"], lvt=True)),
-        slot(nfet("XCN1", 3.0, 0.15, ["late_b", "float_row"], ["VSS", None, "kick_b"], lvt=True, regions=NAND_N),
-             pfet("XCP1", 0.84, 0.35, ["late_b", "float_row"], ["VDD", "kick_b", "VDD"], lvt=True, regions=NAND_P)),
-        slot(nfet("XGN1", 0.84, 0.15, ["late", "float_row"], ["VSS", None, "tie_b"], lvt=True, regions=NAND_N),
-             pfet("XGP1", 0.84, 0.35, ["late", "float_row"], ["VDD", "tie_b", "VDD"], lvt=True, regions=NAND_P)),
-        slot(nfet("XTN", 2.0, 0.15, ["late_b"], ["predrive", "P1_GATE"]),
-             pfet("XTP", 2.0, 0.35, ["late"], ["P1_GATE", "predrive"]), shift=0.87),
-        slot(nfet("XCW", 1.0, 0.5, ["WWL"], ["VSS", "VSS"]),
-             pfet("XKICK", 3.0, 0.25, ["kick_b"] * 4, ["VDD", "P1_GATE", "VDD", "P1_GATE", "VDD"],
-                  regions=KICK_REGIONS)),
-        slot(pfet("XTIE", 0.42, 0.15, ["tie_b"], ["P1_GATE", "WWL"])),
-        slot(nfet("XN1", 2.5, 0.15, ["N1_GATE", "N1_GATE"], ["VSS", "WWL", "VSS"], tight=True)),
-        slot(pfet("XP1", 4.0, 0.15, ["P1_GATE", "P1_GATE"], ["VDD", "WWL", "VDD"], tight=True)),
-    ]
-    return Strip("wwl_driver", slots, left_ports=PORTS_LEFT, right_margin=DRIVER_STRAP,
-                 band_margin=DRIVER_STRAP, tap_inset=0.3, left_margin=0.3)
+    # output straps, fed by RWL's row and by the met3 rows of VVDD and WWL
+    straps = {}
+    for index, net in enumerate(("RWL", "VVDD", "WWL")):
+        x = snap(end + 0.45 + index * STRAP_PITCH)
+        straps[net] = x
+        d.rect("met2", net, x - STRAP_WIDTH / 2, STRAP_SPAN[0], x + STRAP_WIDTH / 2, STRAP_SPAN[1])
+    d.via("RWL", straps["RWL"], rows[1])
+    d.at("RWL", rows[1], straps["RWL"])
+    for net, long in (("VVDD", LONG[3]), ("WWL", LONG[4])):
+        d.via2(net, straps[net], long)
+        d.at3(net, long, straps[net])
+    width = snap(straps["WWL"] + 0.45)
+
+    # inputs at the left edge
+    d.at3("HEADER_B", LONG[0], 0)
+    d.at3("RWL_B", LONG[1], 0)
+    d.draw_tracks()
+    d.draw_rails(width)
+    d.check()
+    d.draw_wells(width, snap(end + 0.18))
+
+    d.width = width
+    d.outputs = {net: (x, *STRAP_SPAN) for net, x in straps.items()}
+    d.inputs = {"EN_B": ("met1", 0, rows[0]), "FLOAT_B": ("met1", 0, rows[1]), "HEADER_B": ("met3", 0, LONG[0]),
+                "RWL_B": ("met3", 0, LONG[1])}
+    return d
+
+
+def main():
+    output = sys.argv[1] if len(sys.argv) > 1 else "build/gds/wwl_driver.gds"
+    drive = driver()
+    cell = drive.cell
+
+    # label the ports for a check of the driver alone
+    for net, (layer, x, y) in drive.inputs.items():
+        label(cell, net, layer, x + 0.05, y)
+    for net, (x, low, high) in drive.outputs.items():
+        label(cell, net, "met2", x, (low + high) / 2)
+    for net, x, y in drive.probes():
+        label(cell, net, "met1", x, y)
+    label(cell, "VSS", "met1", 0.1, 0)
+    label(cell, "VDD", "met1", 0.1, ROW_HEIGHT)
+
+    library = gdstk.Library("ustboost", unit=1e-6, precision=1e-9)
+    library.add(cell)
+    os.makedirs(os.path.dirname(output), exist_ok=True)
+    library.write_gds(output)
+    print(f"layout: wrote {output}")
+    print(f"layout: driver {drive.width:.3f} x {ROW_HEIGHT:.3f} um, {drive.width * ROW_HEIGHT:.2f} um2")
+
+
+if __name__ == "__main__":
+    main()
