@@ -44,7 +44,7 @@ WELL_GAP = 0.52
 
 # output straps
 STRAP_WIDTH = 0.3
-STRAP_PITCH = 0.6
+STRAP_PITCH = 0.44
 STRAP_SPAN = (0.8, 3.1)
 
 SPACING = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3}
@@ -501,19 +501,19 @@ def transfer(d, rows):
     d.lift("predrive", tn.node_x[0], rows[3], LONG[4])
     d.reach(tn, 1, rows[1])
 
-    # The kick device has seven narrow fingers to fit the row, with P1's gate on one end for the PMOS half of the
-    # transmission gate.
-    kick = d.fet("P", [0.25] * 7 + [0.35], ["kick_b"] * 7 + ["late"], ["VDD", "P1_GATE"] * 4 + ["predrive"],
-                 [1.715] * 7 + [2.0], x0=d.start("P"))
+    # The kick device has six fingers to fit the row, with P1's gate on both ends so that the PMOS half of the
+    # transmission gate shares one.
+    kick = d.fet("P", [0.25] * 6 + [0.35], ["kick_b"] * 6 + ["late"], ["P1_GATE", "VDD"] * 3 + ["P1_GATE", "predrive"],
+                 2.0, x0=d.start("P"))
     x = kick.node_x
-    d.pad("kick_b", [(kick, index) for index in range(7)], x[0], ROWS[0])
-    d.at("kick_b", rows[0], x[0])
-    d.pad("late", [(kick, 7)], kick.gate_x[7], ROWS[0])
-    d.drop("late", kick.gate_x[7], rows[2], ROWS[0])
-    for index in (1, 3, 5, 7):
+    d.pad("kick_b", [(kick, index) for index in range(6)], x[1], ROWS[0])
+    d.at("kick_b", rows[0], x[1])
+    d.pad("late", [(kick, 6)], kick.gate_x[6], ROWS[0])
+    d.drop("late", kick.gate_x[6], rows[2], ROWS[0])
+    for index in (0, 2, 4, 6):
         d.reach(kick, index, rows[1])
-    d.reach(kick, 8, rows[4], track=False)
-    d.lift("predrive", x[8], rows[4], LONG[4])
+    d.reach(kick, 7, rows[4], track=False)
+    d.lift("predrive", x[7], rows[4], LONG[4])
 
     final = d.fet("P", 0.15, ["P1_GATE"] * 4, ["VDD", "WWL", "VDD", "WWL", "VDD"], 2.0, x0=d.start("P"))
     d.pad("P1_GATE", [(final, index) for index in range(4)], final.node_x[2], ROWS[0])
@@ -641,7 +641,7 @@ def driver():
     # output straps, fed by RWL's row and by the met3 rows of VVDD and WWL
     straps = {}
     for index, net in enumerate(("RWL", "VVDD", "WWL")):
-        x = snap(end + 0.45 + index * STRAP_PITCH)
+        x = snap(end + 0.3 + index * STRAP_PITCH)
         straps[net] = x
         d.rect("met2", net, x - STRAP_WIDTH / 2, STRAP_SPAN[0], x + STRAP_WIDTH / 2, STRAP_SPAN[1])
     d.via("RWL", straps["RWL"], rows[1])
@@ -649,7 +649,7 @@ def driver():
     for net, long in (("VVDD", LONG[3]), ("WWL", LONG[4])):
         d.via2(net, straps[net], long)
         d.at3(net, long, straps[net])
-    width = snap(straps["WWL"] + 0.45)
+    width = snap(straps["WWL"] + STRAP_WIDTH / 2 + 0.25)
 
     # inputs at the left edge
     d.at3("HEADER_B", LONG[0], 0)
