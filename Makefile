@@ -5,7 +5,7 @@ CORES ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_OUT := build/signoff/ustboost.sim.boost
 
-.PHONY: all deps layout sim check test signoff logic flow codes latch opcheck crossings wwl-cap datasheet controller-path clean
+.PHONY: all deps gds layout sim check test signoff logic flow codes latch opcheck crossings wwl-cap datasheet controller-path clean
 
 all: check
 
@@ -14,13 +14,15 @@ deps:
 	@echo "deps: installing Python packages"
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib gdstk
 
-# drawn core and its picture
-layout: deps
+# drawn row and array, and their picture
+gds: deps
 	$(PYTHON) layout/boost_row.py build/gds/boost_row.gds
+
+layout: gds
 	klayout -zz -r layout/plot_boost_row.py
 
 # one boosted write at the typical corner, with a plot
-sim: deps
+sim: gds
 	signoff sim signoff/ustboost.toml boost --corner tt --at vdd=1.2
 	$(PYTHON) scripts/plot_write.py $(SIM_OUT)/spec/boost/tt_vdd_1.2/waves.txt build/sim.png
 	@echo "sim: plot in build/sim.png"
@@ -29,7 +31,7 @@ test: deps
 	@echo "test: measurement and model tests"
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: gds
 	@set -e; for config in $(CONFIGS); do \
 	  echo "signoff: $$config"; \
 	  signoff run $$config -j $(CORES); \
@@ -72,7 +74,7 @@ latch: deps
 	$(PYTHON) scripts/latch_sweep.py
 
 # WWL capacitance and one boosted write at tt and 1.20 V, drawn row extracted against its schematic
-wwl-cap: layout
+wwl-cap: gds
 	signoff sim signoff/ustboost.toml wwl_cap boost --corner tt --at vdd=1.2 --out build/wwl_cap/extracted
 	signoff sim signoff/ustboost.toml wwl_cap boost --corner tt --at vdd=1.2 --schematic --out build/wwl_cap/schematic
 

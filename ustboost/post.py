@@ -3,8 +3,11 @@
 import os
 import sys
 
-from ustboost.figures import BENCHES
+from ustboost.array import array_figures, bitline_wire
+from ustboost.figures import BENCHES as SLICE_BENCHES
 from ustboost.waves import WaveError, load_table
+
+BENCHES = dict(SLICE_BENCHES, array=array_figures)
 
 
 def main(argv):
@@ -15,6 +18,8 @@ def main(argv):
     print(f"post: reading {path}", file=sys.stderr)
     try:
         figures = BENCHES[argv[1]](load_table(path))
+        if argv[1] == "array":
+            figures.update(bitline_wire(os.path.join(os.path.dirname(path), "cells.spice")))
     except WaveError as error:
         print(f"post: {argv[1]}: {error}", file=sys.stderr)
         return 1
