@@ -32,7 +32,7 @@ Vdodd dodd_in 0 pwl(0 {vdd} {t0+period+th} {vdd} {t0+period+th+tr} 0)
 .save v(vdd) i(Vdd) v(clk) v(we) v(re) v(boost_en) v(sic_en)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
 + v(xdut.wwl) v(xdut.float) v(xdut.t2_done) v(xdut.vvdd)
-+ v(xdut.xrow.p1_gate) v(xdut.xrow.n1_gate)
++ v(xdut.xrow.p1_gate) v(xdut.xrow.n1_gate) v(xdut.xrow.kick_b) v(xdut.xrow.tie_b) v(xdut.xrow.predrive) v(xdut.xrow.header_off)
 + v(xdut.xrow.q0) v(xdut.xrow.qb0) v(xdut.xrow.q1) v(xdut.xrow.qb1) v(xdut.xrow.q2) v(xdut.xrow.qb2) v(xdut.xrow.q3) v(xdut.xrow.qb3) v(xdut.xrow.q4) v(xdut.xrow.qb4) v(xdut.xrow.q5) v(xdut.xrow.qb5) v(xdut.xrow.q6) v(xdut.xrow.qb6) v(xdut.xrow.q7) v(xdut.xrow.qb7) v(xdut.xrow.q8) v(xdut.xrow.qb8) v(xdut.xrow.q9) v(xdut.xrow.qb9) v(xdut.xrow.q10) v(xdut.xrow.qb10) v(xdut.xrow.q11) v(xdut.xrow.qb11) v(xdut.xrow.q12) v(xdut.xrow.qb12) v(xdut.xrow.q13) v(xdut.xrow.qb13) v(xdut.xrow.q14) v(xdut.xrow.qb14) v(xdut.xrow.q15) v(xdut.xrow.qb15)
 + v(xdut.wbl0) v(xdut.wblx0) v(xdut.wbl1) v(xdut.wblx1) v(xdut.wbl2) v(xdut.wblx2) v(xdut.wbl3) v(xdut.wblx3) v(xdut.wbl4) v(xdut.wblx4) v(xdut.wbl5) v(xdut.wblx5) v(xdut.wbl6) v(xdut.wblx6) v(xdut.wbl7) v(xdut.wblx7) v(xdut.wbl8) v(xdut.wblx8) v(xdut.wbl9) v(xdut.wblx9) v(xdut.wbl10) v(xdut.wblx10) v(xdut.wbl11) v(xdut.wblx11) v(xdut.wbl12) v(xdut.wblx12) v(xdut.wbl13) v(xdut.wblx13) v(xdut.wbl14) v(xdut.wblx14) v(xdut.wbl15) v(xdut.wblx15)
 * 20 ps steps with a tight truncation limit, the coarsest that keeps the write time within 5 ps
@@ -51,6 +51,10 @@ let t2_done = v(xdut.t2_done)
 let vvdd = v(xdut.vvdd)
 let pg = v(xdut.xrow.p1_gate)
 let ng = v(xdut.xrow.n1_gate)
+let kick = v(xdut.xrow.kick_b)
+let tie = v(xdut.xrow.tie_b)
+let pre = v(xdut.xrow.predrive)
+let hdr = v(xdut.xrow.header_off)
 let c0 = v(xdut.xrow.q0)
 let cb0 = v(xdut.xrow.qb0)
 let wbl0 = v(xdut.wbl0)
@@ -117,6 +121,6 @@ let wbl15 = v(xdut.wbl15)
 let wblx15 = v(xdut.wblx15)
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt vdd idd clk we re boost_en sic_en d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 wwl float t2_done vvdd pg ng c0 cb0 c1 cb1 c2 cb2 c3 cb3 c4 cb4 c5 cb5 c6 cb6 c7 cb7 c8 cb8 c9 cb9 c10 cb10 c11 cb11 c12 cb12 c13 cb13 c14 cb14 c15 cb15 wbl0 wblx0 wbl1 wblx1 wbl2 wblx2 wbl3 wblx3 wbl4 wblx4 wbl5 wblx5 wbl6 wblx6 wbl7 wblx7 wbl8 wblx8 wbl9 wblx9 wbl10 wblx10 wbl11 wblx11 wbl12 wblx12 wbl13 wblx13 wbl14 wblx14 wbl15 wblx15
+wrdata waves.txt vdd idd clk we re boost_en sic_en d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 wwl float t2_done vvdd pg ng kick tie pre hdr c0 cb0 c1 cb1 c2 cb2 c3 cb3 c4 cb4 c5 cb5 c6 cb6 c7 cb7 c8 cb8 c9 cb9 c10 cb10 c11 cb11 c12 cb12 c13 cb13 c14 cb14 c15 cb15 wbl0 wblx0 wbl1 wblx1 wbl2 wblx2 wbl3 wblx3 wbl4 wblx4 wbl5 wblx5 wbl6 wblx6 wbl7 wblx7 wbl8 wblx8 wbl9 wblx9 wbl10 wblx10 wbl11 wblx11 wbl12 wblx12 wbl13 wblx13 wbl14 wblx14 wbl15 wblx15
 .endc
 .end

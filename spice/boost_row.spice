@@ -2,7 +2,7 @@
 .subckt boost_row EN_B FLOAT_B HEADER_B RWL_B WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7 WBL8 WBL9 WBL10 WBL11 WBL12 WBL13 WBL14 WBL15 WBLX0 WBLX1 WBLX2 WBLX3 WBLX4 WBLX5 WBLX6 WBLX7 WBLX8 WBLX9 WBLX10 WBLX11 WBLX12 WBLX13 WBLX14 WBLX15 RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15 WWL RWL VVDD VDD VSS
 
 * row driver and header
-XDRV EN_B FLOAT_B HEADER_B RWL_B WWL RWL VVDD P1_GATE N1_GATE VDD VSS wwl_driver
+XDRV EN_B FLOAT_B HEADER_B RWL_B WWL RWL VVDD P1_GATE N1_GATE KICK_B TIE_B PREDRIVE HEADER_OFF VDD VSS wwl_driver
 
 * cells
 X0 WWL WBL0 WBLX0 RWL RBL0 Q0 QB0 VVDD VDD VSS bitcell
