@@ -25,7 +25,9 @@ def slice_table(cycles, overshoots, boost=True, stored=0x5555, read_flip=0, ener
     Each write lifts WWL by the next overshoot (in % of VDD) for 2 ns, flips its cell nodes 3 ns after
     the edge and draws 1 mA for 1 ns from the supply. A read puts the stored word on Q, with the bits in
     read_flip inverted, and holds it until the next read, except the bits in q_drop, which fall
-    0.3 ns after the falling CLK edge. Each (offset, height) in spikes adds a 50 ps spike of height
+    0.3 ns after the falling CLK edge. The driver's gates stay between the rails, with P1 on from 0.25 ns
+    to 1.25 ns and N1 off from 0.15 ns to 3.65 ns after the cycle starts (both at 50%), so they never
+    conduct together. Each (offset, height) in spikes adds a 50 ps spike of height
     (in % of VDD) to the WWL of every write, offset seconds after its cycle starts. modes gives the
     (BOOST_EN, SIC_EN) levels that each cycle latches, in place of the fixed boost pins.
     """
@@ -43,6 +45,9 @@ def slice_table(cycles, overshoots, boost=True, stored=0x5555, read_flip=0, ener
     table["hdr_off"] = zero.copy()
     table["pg"] = np.full(time.size, VDD)
     table["ng"] = np.full(time.size, VDD)
+    for name in ("kick", "tie", "pre"):
+        table[name] = np.full(time.size, VDD)
+    table["hdr"] = zero.copy()
     table["t2_done"] = zero.copy()
     data = np.zeros((BITS, time.size))
     nodes = np.zeros((BITS, time.size))
@@ -78,6 +83,10 @@ def slice_table(cycles, overshoots, boost=True, stored=0x5555, read_flip=0, ener
             table["hdr_off"] += VDD * pulse(time, start + 1.2e-9, start + 3.5e-9)
             table["pg"] -= VDD * pulse(time, start + 0.2e-9, start + 1.2e-9)
             table["ng"] -= VDD * pulse(time, start + 0.1e-9, start + 3.6e-9)
+            table["pre"] -= VDD * pulse(time, start + 0.2e-9, start + 1.2e-9)
+            table["kick"] -= VDD * pulse(time, start + 1.2e-9, start + 1.6e-9)
+            table["tie"] -= VDD * pulse(time, start + 1.6e-9, start + 3.5e-9)
+            table["hdr"] += VDD * pulse(time, start + 1.2e-9, start + 3.5e-9)
             table["t2_done"] += VDD * pulse(time, start + 3.4e-9, start + 4.5e-9)
             table["idd"] += energy_scale * 1e-3 * pulse(time, start + 1e-9, start + 2e-9, rise=10e-12)
             for bit in range(BITS):
@@ -183,3 +192,11 @@ def powerup_table(spurious=False, run_high=False, read_flip=0, edges=3):
         table[f"d{bit}"] = VDD * (0xAAAA >> bit & 1) * np.ones(time.size)
         table[f"q{bit}"] = np.where(time >= first + 2 * PERIOD + 1e-9, VDD * (word >> bit & 1), zero)
     return table
+
+
+def write_table(table, path):
+    """Write a table as ngspice's wrdata does with wr_singlescale and wr_vecnames."""
+    names = list(table)
+    np.savetxt(path, np.column_stack([table[name] for name in names]), fmt="%.9e", header=" ".join(names),
+               comments="")
+

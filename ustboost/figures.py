@@ -8,6 +8,9 @@ from ustboost.waves import (WaveError, count_pulses, crossings, energy, first_cr
 BITS = 16
 PERIOD = 10e-9
 
+# Driver gates in the boost bench: P1, N1, the kick and tie gates, the predriver and the header
+DRIVER_GATES = ("pg", "ng", "kick", "tie", "pre", "hdr")
+
 # Write-time chain at ss, -40 C, 1.20 V, in ns
 SEGMENT_BUDGET = {
     "clk_to_p1_gate": 0.8,
@@ -232,17 +235,38 @@ def segments(table, cycle, vdd, end):
     return values
 
 
+def overlap_time(time, low_side, high_side, level, after, before):
+    """Time inside the window with low_side below level while high_side is above it."""
+    inside = (time > after) & (time < before)
+    marks = [after, before, *time[inside]]
+    for values in (low_side, high_side):
+        for direction in (1, -1):
+            marks += [when for when in crossings(time, values, level, direction) if after < when < before]
+    marks = np.unique(marks)
+
+    # Judge each span at its midpoint. Both sides are linear between two marks and cross level at none.
+    middle = 0.5 * (marks[1:] + marks[:-1])
+    both = (np.interp(middle, time, low_side) < level) & (np.interp(middle, time, high_side) > level)
+    return float(np.sum(np.diff(marks)[both]))
+
+
 def boost_figures(table):
-    """Overshoot, peak, write time and its chain over the bench's writes."""
+    """Overshoot, peak, write time and its chain over the bench's writes, with P1 and N1's overlap
+    and the highest gate voltage of the driver."""
     vdd = supply(table)
+    time = table["time"]
     names = ["aaaa", "ffff", "0000", "0000_again"]
     writes = [cycle for cycle in cycles(table, vdd) if cycle["write"]]
     if len(writes) != len(names):
         raise WaveError(f"the boost bench needs {len(names)} writes, found {len(writes)}")
+    gates = {name: signal(table, name) for name in DRIVER_GATES}
     figures = {}
-    overshoots, peaks, glitches, times = [], [], [], []
+    overshoots, peaks, glitches, times, overlaps = [], [], [], [], []
     worst_chain = None
     for name, cycle in zip(names, writes):
+        overlap = overlap_time(time, gates["pg"], gates["ng"], 0.5 * vdd, cycle["edge"], cycle["end"])
+        figures[f"p1_n1_overlap_{name}_ns"] = overlap * 1e9
+        overlaps.append(overlap)
         over, top, glitch = overshoot_pct(table, cycle, vdd, "t2_done", 1)
         figures[f"overshoot_{name}_pct"] = over
         figures[f"glitch_{name}_pct"] = glitch
@@ -258,6 +282,8 @@ def boost_figures(table):
     figures["peak_v"] = max(peaks)
     figures["restore_glitch_pct"] = max(glitches)
     figures["write_time_ns"] = max(times) * 1e9
+    figures["p1_n1_overlap_ns"] = max(overlaps) * 1e9
+    figures["gate_peak_v"] = max(float(np.max(values)) for values in gates.values())
     if worst_chain:
         for name, value in worst_chain.items():
             figures[f"{name}_ns"] = value
