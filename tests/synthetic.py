@@ -200,3 +200,33 @@ def write_table(table, path):
     np.savetxt(path, np.column_stack([table[name] for name in names]), fmt="%.9e", header=" ".join(names),
                comments="")
 
+
+def array_table(read=0x5555, flips=(), selected_start=None, step=20e-12):
+    """The array bench: row 5 of 16 written from 0xAAAA to 0x5555 and read back, the other rows holding
+    0x5555 (even) or 0xAAAA (odd).
+
+    WWL of row 5 is high from 2 ns to 6.75 ns and the cells of row 5 flip at 5 ns. RWL_EN is high from
+    10 ns to 12 ns and Q shows read from 11 ns. Each (row, bit, start, stop) in flips inverts that cell
+    from start to stop, or to the end for a stop of None. selected_start replaces row 5's start data.
+    """
+    time = np.arange(0.0, 13.5e-9 + step / 2, step)
+    table = {"time": time, "vdd": np.full(time.size, VDD)}
+    table["wwl"] = VDD * (pulse(time, 2e-9, 6.75e-9) + 0.1 * pulse(time, 4.5e-9, 6.75e-9))
+    table["rwl_en"] = VDD * pulse(time, 10e-9, 12e-9)
+    for bit in range(BITS):
+        table[f"q{bit}"] = VDD * (read >> bit & 1) * edge(time, 11e-9)
+    for row in range(16):
+        word = 0x5555 if row % 2 == 0 else 0xAAAA
+        if row == 5 and selected_start is not None:
+            word = selected_start
+        for bit in range(BITS):
+            node = VDD * (word >> bit & 1) * np.ones(time.size)
+            if row == 5:
+                flip = edge(time, 5e-9, 0.4e-9)
+                node = node * (1 - flip) + VDD * (0x5555 >> bit & 1) * flip
+            table[f"c{row}_{bit}"] = node
+    for row, bit, start, stop in flips:
+        node = table[f"c{row}_{bit}"]
+        turned = edge(time, start) - (edge(time, stop) if stop is not None else 0.0)
+        table[f"c{row}_{bit}"] = node + (VDD - 2 * node) * turned
+    return table

@@ -11,6 +11,9 @@ BITS = 16
 SELECTED = 5
 WRITTEN = 0x5555
 BITLINES = ("WBL", "WBLX", "RBL")
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
+          "a": 1e-18}
+VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?f?", re.IGNORECASE)
 
 
 def stored(row, bit):
@@ -48,18 +51,34 @@ def array_figures(table):
                if level(value_at(time, signal(table, f"q{bit}"), end), vdd, f"q{bit}"))
     read_errors = bin(read ^ WRITTEN).count("1")
 
-    # cell data at the end against the start data
+    # Check the start data of the written row too, since a row that already held the new data
+    # would read back right without any write.
     disturbed = 0
     for row in range(ROWS):
-        if row == SELECTED:
-            continue
         for bit in range(BITS):
             node = signal(table, f"c{row}_{bit}")
             start = level(node[0], vdd, f"row {row} bit {bit} at the start")
             if start != stored(row, bit):
                 raise WaveError(f"row {row} bit {bit} does not start at its bench data")
-            disturbed += level(node[-1], vdd, f"row {row} bit {bit}") != start
+            if row == SELECTED:
+                continue
+
+            # Count a node that crosses mid-rail at any time, since one that flips back before the
+            # end of the run has still lost its data for a while.
+            if np.any((node > 0.5 * vdd) != start):
+                disturbed += 1
+            else:
+                level(node[-1], vdd, f"row {row} bit {bit}")
     return {"read_errors": read_errors, "disturbed_bits": disturbed, "failed_bits": read_errors + disturbed}
+
+
+def farads(text):
+    """A SPICE capacitance such as 0.16f, 1.2fF or 3e-15, in F."""
+    match = VALUE.fullmatch(text)
+    if not match:
+        raise WaveError(f"capacitor value '{text}' is not a number")
+    scale = SCALES[match.group(2).lower()] if match.group(2) else 1.0
+    return float(match.group(1)) * scale
 
 
 def bitline_wire(path, rows=ROWS):
@@ -73,7 +92,8 @@ def bitline_wire(path, rows=ROWS):
             text = handle.read()
     except OSError as error:
         raise WaveError(f"cannot read {path}: {error}") from error
-    match = re.search(r"^\.subckt\s+rf_array\b(.*?)^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    # Start the body on the line after .subckt, so that a first port named C... is not read as a capacitor
+    match = re.search(r"^\.subckt\s+rf_array\b[^\n]*\n(.*?)^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
     if not match:
         raise WaveError(f"{path} holds no rf_array subcircuit")
     totals = {}
@@ -84,9 +104,9 @@ def bitline_wire(path, rows=ROWS):
         if len(fields) < 4:
             raise WaveError(f"{path}: capacitor line '{line.strip()}' is not 'name node node value'")
         try:
-            value = float(fields[3])
-        except ValueError as error:
-            raise WaveError(f"{path}: capacitor value '{fields[3]}' is not a number") from error
+            value = farads(fields[3])
+        except WaveError as error:
+            raise WaveError(f"{path}: {error}") from error
         for node in fields[1:3]:
             totals[node.upper()] = totals.get(node.upper(), 0.0) + value
     figures = {}
