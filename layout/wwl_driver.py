@@ -346,7 +346,7 @@ class Driver:
 
     def probes(self):
         """A point on the met1 of each probed net, for a check of the driver alone."""
-        for net in ("P1_GATE", "N1_GATE"):
+        for net in ("P1_GATE", "N1_GATE", "KICK_B", "TIE_B", "PREDRIVE", "HEADER_OFF"):
             (layer, _, y), xs = next(item for item in self.tracks.items() if item[0][:2] == ("met1", net))
             yield net, min(xs), y
 
@@ -401,26 +401,24 @@ def inverters(d, rows):
 
 
 def predriver(d, rows):
-    """P1's predriver: DP3 and DP1 in one p band diffusion, the NMOS stack under the inner gates."""
-    gates = ["float_b_buf"] * 2 + ["en"] * 4 + ["float_b_buf"] * 2
-    nodes = ["VDD", "predrive"] * 4 + ["VDD"]
-    p = d.fet("p", 0.35, gates, nodes, 0.875, x0=d.start("p", "n"), lvt=True)
-    x = p.node_x
+    """P1's predriver: DP3 on both sides of DP1 in one p band diffusion, the NMOS stack under four of its gates."""
+    gates = ["float_b_buf"] * 2 + ["en"] * 3 + ["float_b_buf"] * 2
+    p = d.fet("p", 0.35, gates, ["VDD", "PREDRIVE"] * 4, [0.875] * 2 + [0.5] * 3 + [0.875] * 2,
+              x0=d.start("p", "n"), lvt=True)
+    x, g = p.node_x, p.gate_x
 
-    # The NMOS gates sit under PMOS gates of their own net, and the predrive node is contacted where the PMOS
-    # drains are, so both join straight through the pad row.
-    g = p.gate_x
-    n = d.fet("n", 0.15, ["float_b_buf", "en", "en", "float_b_buf"], ["VSS", "drive_n", "predrive", "drive_n", "VSS"],
-              1.0, gate_x=[g[1], g[2], g[5], g[6]], lvt=True, contacts={2: [x[3], x[5]]})
-    for index, which in ((3, 0), (5, 1)):
-        below, above = d.terminal(n, 2, which), d.terminal(p, index)
-        d.li("predrive", below[1] - 0.085, below[3], below[1] + 0.085, above[2])
+    # The NMOS gates sit under PMOS gates of their own net, and PREDRIVE is contacted where a PMOS drain is, so
+    # both join straight through the pad row.
+    n = d.fet("n", 0.15, ["float_b_buf", "en", "en", "float_b_buf"], ["VSS", "drive_n", "PREDRIVE", "drive_n", "VSS"],
+              1.0, gate_x=[g[1], g[2], g[4], g[5]], lvt=True, contacts={2: [x[3]]})
+    below, above = d.terminal(n, 2), d.terminal(p, 3)
+    d.li("PREDRIVE", below[1] - 0.085, below[3], below[1] + 0.085, above[2])
     d.pad("float_b_buf", [(p, 0), (p, 1), (n, 0)], x[0])
-    d.pad("en", [(p, index) for index in range(2, 6)] + [(n, 1), (n, 2)], x[4])
-    d.pad("float_b_buf", [(p, 6), (p, 7), (n, 3)], x[8])
+    d.pad("en", [(p, index) for index in (2, 3, 4)] + [(n, 1), (n, 2)], x[4])
+    d.pad("float_b_buf", [(p, 5), (p, 6), (n, 3)], x[6])
 
     d.drop("float_b_buf", x[0], rows[4], PAD_Y)
-    d.drop("float_b_buf", x[8], rows[4], PAD_Y)
+    d.drop("float_b_buf", x[6], rows[4], PAD_Y)
     d.down("en", x[4], LONG[3], PAD_Y)
     for index in (1, 3, 5, 7):
         d.reach(p, index, rows[2])
@@ -444,18 +442,18 @@ def chain(d, rows):
     first = stages[0][0]
     d.drop("float_row", first.node_x[0], rows[3], PAD_Y)
 
-    # predrive leaves for met3 over the first output, where no other met2 runs
-    d.lift("predrive", first.node_x[1], rows[2], LONG[4])
+    # PREDRIVE leaves for met3 over the first output, where no other met2 runs
+    d.lift("PREDRIVE", first.node_x[1], rows[2], LONG[4])
     d.reach(stages[2][0], 1, rows[4])
     d.reach(stages[3][0], 1, rows[2])
 
 
 def gates(d, rows):
     """The tie gate in the p band with its NMOS under two of its gates, then the kick gate's NMOS stack."""
-    p = d.fet("p", 0.35, ["late_b", "float_row", "float_row", "late"], ["VDD", "kick_b", "VDD", "tie_b", "VDD"], 0.84,
+    p = d.fet("p", 0.35, ["late_b", "float_row", "float_row", "late"], ["VDD", "KICK_B", "VDD", "TIE_B", "VDD"], 0.84,
               x0=d.start("p"), lvt=True)
     x = p.node_x
-    n = d.fet("n", 0.15, ["float_row", "late"], ["tie_b", None, "VSS"], 0.84, gate_x=p.gate_x[2:], lvt=True)
+    n = d.fet("n", 0.15, ["float_row", "late"], ["TIE_B", None, "VSS"], 0.84, gate_x=p.gate_x[2:], lvt=True)
     d.pad("late_b", [(p, 0)], x[0])
     d.pad("float_row", [(p, 1), (p, 2), (n, 0)], x[2])
     d.pad("late", [(p, 3), (n, 1)], x[4])
@@ -463,18 +461,18 @@ def gates(d, rows):
     d.drop("float_row", x[2], rows[3], PAD_Y)
     d.drop("late", x[4], rows[2], PAD_Y)
 
-    # the PMOS drains reach down through the pad row, kick_b past the end of the NMOS, tie_b over its inner node
+    # the PMOS drains reach down through the pad row, KICK_B past the end of the NMOS, TIE_B over its inner node
     d.reach(p, 1, rows[0])
     d.reach(p, 3, rows[1])
     d.reach(n, 0, rows[1])
 
-    # tie_b climbs to the pad row past the last pad, which is free over the tall devices up to the tie device
+    # TIE_B climbs to the pad row past the last pad, which is free over the tall devices up to the tie device
     jog = snap(x[4] + PAD_PITCH)
-    d.drop("tie_b", jog, rows[1], PAD_Y)
-    d.at("tie_b", PAD_Y, jog)
+    d.drop("TIE_B", jog, rows[1], PAD_Y)
+    d.at("TIE_B", PAD_Y, jog)
 
     # kick gate NMOS: tall, its two kick_n nodes joined on a row
-    kick = d.fet("N", 0.15, ["late_b", "float_row", "float_row", "late_b"], ["VSS", "kick_n", "kick_b", "kick_n", "VSS"],
+    kick = d.fet("N", 0.15, ["late_b", "float_row", "float_row", "late_b"], ["VSS", "kick_n", "KICK_B", "kick_n", "VSS"],
                  1.5, x0=d.start("N"), lvt=True, limits={2: (0, 2.22)})
     g, x = kick.gate_x, kick.node_x
     d.pad("late_b", [(kick, 0)], g[0], ROWS[4])
@@ -494,26 +492,26 @@ def gates(d, rows):
 
 def transfer(d, rows):
     """The transmission gate, the kick device and the final PMOS, all tall."""
-    tn = d.fet("N", 0.15, ["late_b"], ["predrive", "P1_GATE"], 2.0, x0=d.start("N"))
+    tn = d.fet("N", 0.15, ["late_b"], ["PREDRIVE", "P1_GATE"], 2.0, x0=d.start("N"))
     d.pad("late_b", [(tn, 0)], tn.node_x[1], ROWS[4])
     d.at("late_b", rows[4], tn.node_x[1])
     d.reach(tn, 0, rows[3])
-    d.lift("predrive", tn.node_x[0], rows[3], LONG[4])
+    d.lift("PREDRIVE", tn.node_x[0], rows[3], LONG[4])
     d.reach(tn, 1, rows[1])
 
     # The kick device has six fingers to fit the row, with P1's gate on both ends so that the PMOS half of the
     # transmission gate shares one.
-    kick = d.fet("P", [0.25] * 6 + [0.35], ["kick_b"] * 6 + ["late"], ["P1_GATE", "VDD"] * 3 + ["P1_GATE", "predrive"],
+    kick = d.fet("P", [0.25] * 6 + [0.35], ["KICK_B"] * 6 + ["late"], ["P1_GATE", "VDD"] * 3 + ["P1_GATE", "PREDRIVE"],
                  2.0, x0=d.start("P"))
     x = kick.node_x
-    d.pad("kick_b", [(kick, index) for index in range(6)], x[1], ROWS[0])
-    d.at("kick_b", rows[0], x[1])
+    d.pad("KICK_B", [(kick, index) for index in range(6)], x[1], ROWS[0])
+    d.at("KICK_B", rows[0], x[1])
     d.pad("late", [(kick, 6)], kick.gate_x[6], ROWS[0])
     d.drop("late", kick.gate_x[6], rows[2], ROWS[0])
     for index in (0, 2, 4, 6):
         d.reach(kick, index, rows[1])
     d.reach(kick, 7, rows[4], track=False)
-    d.lift("predrive", x[7], rows[4], LONG[4])
+    d.lift("PREDRIVE", x[7], rows[4], LONG[4])
 
     final = d.fet("P", 0.15, ["P1_GATE"] * 4, ["VDD", "WWL", "VDD", "WWL", "VDD"], 2.0, x0=d.start("P"))
     d.pad("P1_GATE", [(final, index) for index in range(4)], final.node_x[2], ROWS[0])
@@ -523,47 +521,50 @@ def transfer(d, rows):
 
 
 def sense(d, rows):
-    """The tie device and P1's gate sense inverter."""
-    tie = d.fet("p", 0.15, ["tie_b"], ["P1_GATE", "WWL"], 0.42, x0=d.start("p"))
-    d.pad("tie_b", [(tie, 0)], tie.node_x[1])
-    d.at("tie_b", PAD_Y, tie.node_x[1])
+    """The tie device and the PMOS of P1's gate sense inverter."""
+    tie = d.fet("p", 0.15, ["TIE_B"], ["P1_GATE", "WWL"], 0.42, x0=d.start("p"))
+    d.pad("TIE_B", [(tie, 0)], tie.node_x[1])
+    d.at("TIE_B", PAD_Y, tie.node_x[1])
     d.reach(tie, 0, rows[1])
     d.reach(tie, 1, rows[4], track=False)
     d.drop("WWL", tie.node_x[1], rows[2], rows[4])
 
-    p = d.fet("p", 0.15, ["P1_GATE"], ["VDD", "p1_sense"], 1.0, x0=d.start("p", "n"))
-    n = d.fet("n", 0.15, ["P1_GATE"], ["VSS", "p1_sense"], 0.42, gate_x=p.gate_x, span=(p.x0, p.x1))
-    d.join(n, p, 1)
-    d.pad("P1_GATE", [(p, 0), (n, 0)], p.node_x[0])
+    p = d.fet("p", 0.15, ["P1_GATE"], ["VDD", "p1_sense"], 0.42, x0=d.start("p"))
+    d.pad("P1_GATE", [(p, 0)], p.node_x[0])
     d.drop("P1_GATE", p.node_x[0], rows[1], PAD_Y)
     d.reach(p, 1, rows[3])
 
 
 def pull_down(d, rows):
-    """N1 with the WWL ballast on its VSS end, and N1's gate pull-up stack."""
-    n1 = d.fet("N", [0.5, 0.15, 0.15, 0.15], ["WWL"] + ["N1_GATE"] * 3, ["VSS", "VSS", "WWL", "VSS", "WWL"],
-               [1.0] + [1.665] * 3, x0=d.start("N"))
+    """N1 with the sense NMOS and the WWL ballast on its VSS end, and N1's gate pull-up."""
+    n1 = d.fet("N", [0.15, 0.15, 0.5, 0.15, 0.15, 0.15], ["P1_GATE"] * 2 + ["WWL"] + ["N1_GATE"] * 3,
+               ["VSS", "p1_sense", "VSS", "VSS", "WWL", "VSS", "WWL"], [2.0, 2.0, 1.0] + [1.665] * 3, x0=d.start("N"))
     g, x = n1.gate_x, n1.node_x
-    d.pad("WWL", [(n1, 0)], g[0], ROWS[4])
-    d.drop("WWL", g[0], rows[2], ROWS[4])
-    d.pad("N1_GATE", [(n1, index) for index in (1, 2, 3)], x[3], ROWS[4])
-    d.at("N1_GATE", rows[4], x[3])
-    for index in (2, 4):
+    d.pad("P1_GATE", [(n1, 0), (n1, 1)], x[0], ROWS[4])
+    d.drop("P1_GATE", x[0], rows[1], ROWS[4])
+    d.reach(n1, 1, rows[3])
+    d.pad("WWL", [(n1, 2)], g[2], ROWS[4])
+    d.drop("WWL", g[2], rows[2], ROWS[4])
+    d.pad("N1_GATE", [(n1, index) for index in (3, 4, 5)], x[5], ROWS[4])
+    d.at("N1_GATE", rows[4], x[5])
+    for index in (4, 6):
         d.reach(n1, index, rows[2])
-    d.lift("WWL", x[4], rows[2], LONG[4])
+    d.lift("WWL", x[6], rows[2], LONG[4])
 
-    # the two n1_p nodes are joined on a row
-    up = d.fet("P", 0.35, ["en", "p1_sense", "p1_sense", "en"], ["VDD", "n1_p", "N1_GATE", "n1_p", "VDD"], 2.0,
-               x0=d.start("P"), lvt=True)
+    # XBP3's gate is tied to the VSS rail in li, and the three n1_p nodes are joined on a row
+    up = d.fet("P", [0.5] + [0.35] * 4, ["VSS", "en", "en", "p1_sense", "p1_sense"],
+               ["N1_GATE", "n1_p", "VDD", "n1_p", "N1_GATE", "n1_p"], [0.42] + [2.0] * 4, x0=d.start("P"), lvt=True)
     g, x = up.gate_x, up.node_x
-    for index in (0, 3):
-        d.pad("en", [(up, index)], g[index], ROWS[0])
-        d.down("en", g[index], LONG[3], ROWS[0])
-    d.pad("p1_sense", [(up, 1), (up, 2)], x[2], ROWS[0])
-    d.drop("p1_sense", x[2], rows[3], ROWS[0])
-    d.reach(up, 1, rows[1])
-    d.reach(up, 3, rows[1])
-    d.reach(up, 2, rows[4])
+    d.pad("VSS", [(up, 0)], g[0], ROWS[0], landing=False)
+    d.li("VSS", g[0] - 0.085, 0, g[0] + 0.085, ROWS[0])
+    d.pad("en", [(up, 1), (up, 2)], x[2], ROWS[0])
+    d.down("en", x[2], LONG[3], ROWS[0])
+    d.pad("p1_sense", [(up, 3), (up, 4)], x[4], ROWS[0])
+    d.drop("p1_sense", x[4], rows[3], ROWS[0])
+    for index in (1, 3, 5):
+        d.reach(up, index, rows[1])
+    for index in (0, 4):
+        d.reach(up, index, rows[4])
 
 
 def header(d, rows):
@@ -582,13 +583,13 @@ def header(d, rows):
 
     # The inverter PMOS turns its source to the right, so that its pad clears float_row's.
     start = max(d.start("p"), snap(x[3] + 0.18))
-    rip = d.fet("p", 0.35, ["HEADER_B"], ["header_off", "VDD"], 0.84, x0=start, lvt=True)
+    rip = d.fet("p", 0.35, ["HEADER_B"], ["HEADER_OFF", "VDD"], 0.84, x0=start, lvt=True)
     d.pad("HEADER_B", [(rip, 0)], rip.node_x[1])
     d.down("HEADER_B", rip.node_x[1], LONG[0], PAD_Y)
     d.reach(rip, 0, rows[2])
 
     stack = d.fet("N", 0.15, ["HEADER_B", "N1_GATE", "N1_GATE", "HEADER_B"],
-                  ["header_off", "rin_n", "VSS", "rin_n", "header_off"], 1.25, x0=d.start("N"), lvt=True,
+                  ["HEADER_OFF", "rin_n", "VSS", "rin_n", "HEADER_OFF"], 1.25, x0=d.start("N"), lvt=True,
                   limits={2: (0, 2.22)})
     g, x = stack.gate_x, stack.node_x
     for index in (0, 3):
@@ -603,10 +604,10 @@ def header(d, rows):
     for index in (0, 4):
         d.reach(stack, index, rows[2])
 
-    hdr = d.fet("P", 0.15, ["header_off"] * 8, ["VDD", "VVDD"] * 4 + ["VDD"], 2.0, x0=d.start("P"))
+    hdr = d.fet("P", 0.15, ["HEADER_OFF"] * 8, ["VDD", "VVDD"] * 4 + ["VDD"], 2.0, x0=d.start("P"))
     x = hdr.node_x
-    d.pad("header_off", [(hdr, index) for index in range(8)], x[4], ROWS[0])
-    d.drop("header_off", x[4], rows[2], ROWS[0])
+    d.pad("HEADER_OFF", [(hdr, index) for index in range(8)], x[4], ROWS[0])
+    d.drop("HEADER_OFF", x[4], rows[2], ROWS[0])
     for index in (1, 3, 5, 7):
         d.reach(hdr, index, rows[3])
     d.lift("VVDD", x[7], rows[3], LONG[3])
