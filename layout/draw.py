@@ -7,9 +7,13 @@ GRID = 0.005
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "npc": (95, 20), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44),
-    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "boundary": (235, 4),
+    "met2": (69, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "boundary": (235, 4),
 }
-LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
+LABELS = {"met1": (68, 5), "met2": (69, 5)}
+
+# met3 for the driver's long rows
+LAYERS.update({"via2": (69, 44), "met3": (70, 20)})
+LABELS["met3"] = (70, 5)
 
 # device rules
 CONTACT_GAP = 0.36

@@ -75,6 +75,8 @@ class Fet:
 
 
 class Driver:
+    """The drawing, with its li and metal kept by net for a spacing check before the wells go in."""
+
     def __init__(self):
         self.cell = gdstk.Cell("wwl_driver")
         self.shapes = collections.defaultdict(list)
@@ -365,7 +367,7 @@ class Driver:
         return snap(edge)
 
 
-def inverters(d, rows):
+def inverters(d):
     """EN, FLOAT and the float buffer: PMOS over NMOS on shared gates, outputs straight through the pad row."""
     columns = []
     for gate, output, count, p_width, n_width in (("EN_B", "en", 3, 0.835, 0.5),
@@ -383,24 +385,24 @@ def inverters(d, rows):
 
     # inputs from the left edge, each contacted over a source
     d.pad("EN_B", [(fet, index) for fet in columns[0] for index in range(3)], enable.node_x[1])
-    d.at("EN_B", rows[0], 0)
-    d.drop("EN_B", enable.node_x[1], rows[0], PAD_Y)
+    d.at("EN_B", ROWS[0], 0)
+    d.drop("EN_B", enable.node_x[1], ROWS[0], PAD_Y)
     d.pad("FLOAT_B", [(fet, index) for fet in columns[1] for index in range(4)], floating.node_x[2])
-    d.at("FLOAT_B", rows[1], 0)
-    d.drop("FLOAT_B", floating.node_x[2], rows[1], PAD_Y)
+    d.at("FLOAT_B", ROWS[1], 0)
+    d.drop("FLOAT_B", floating.node_x[2], ROWS[1], PAD_Y)
     d.pad("float_row", [(fet, index) for fet in columns[2] for index in range(2)], buffer.node_x[2])
 
     # outputs
     for index in (0, 2):
-        d.reach(enable, index, rows[2])
-    d.lift("en", enable.node_x[2], rows[2], LONG[3])
+        d.reach(enable, index, ROWS[2])
+    d.lift("en", enable.node_x[2], ROWS[2], LONG[3])
     for index in (1, 3):
-        d.reach(floating, index, rows[3])
-    d.drop("float_row", buffer.node_x[2], rows[3], PAD_Y)
-    d.reach(buffer, 1, rows[4])
+        d.reach(floating, index, ROWS[3])
+    d.drop("float_row", buffer.node_x[2], ROWS[3], PAD_Y)
+    d.reach(buffer, 1, ROWS[4])
 
 
-def predriver(d, rows):
+def predriver(d):
     """P1's predriver: DP3 on both sides of DP1 in one p band diffusion, the NMOS stack under four of its gates."""
     gates = ["float_b_buf"] * 2 + ["en"] * 3 + ["float_b_buf"] * 2
     p = d.fet("p", 0.35, gates, ["VDD", "PREDRIVE"] * 4, [0.875] * 2 + [0.5] * 3 + [0.875] * 2,
@@ -417,16 +419,16 @@ def predriver(d, rows):
     d.pad("en", [(p, index) for index in (2, 3, 4)] + [(n, 1), (n, 2)], x[4])
     d.pad("float_b_buf", [(p, 5), (p, 6), (n, 3)], x[6])
 
-    d.drop("float_b_buf", x[0], rows[4], PAD_Y)
-    d.drop("float_b_buf", x[6], rows[4], PAD_Y)
+    d.drop("float_b_buf", x[0], ROWS[4], PAD_Y)
+    d.drop("float_b_buf", x[6], ROWS[4], PAD_Y)
     d.down("en", x[4], LONG[3], PAD_Y)
     for index in (1, 3, 5, 7):
-        d.reach(p, index, rows[2])
+        d.reach(p, index, ROWS[2])
     for index in (1, 3):
-        d.reach(n, index, rows[0])
+        d.reach(n, index, ROWS[0])
 
 
-def chain(d, rows):
+def chain(d):
     """The kick delay: four inverters, each driving the next one's gate pad in li along the pad row."""
     stages = []
     for name, lvt in (("late1", False), ("late2", False), ("late_b", False), ("late", True)):
@@ -440,15 +442,15 @@ def chain(d, rows):
             d.li(source, stages[-1][0].node_x[1] - 0.085, PAD_Y - 0.085, p.node_x[0], PAD_Y + 0.085)
         stages.append((p, n, name))
     first = stages[0][0]
-    d.drop("float_row", first.node_x[0], rows[3], PAD_Y)
+    d.drop("float_row", first.node_x[0], ROWS[3], PAD_Y)
 
     # PREDRIVE leaves for met3 over the first output, where no other met2 runs
-    d.lift("PREDRIVE", first.node_x[1], rows[2], LONG[4])
-    d.reach(stages[2][0], 1, rows[4])
-    d.reach(stages[3][0], 1, rows[2])
+    d.lift("PREDRIVE", first.node_x[1], ROWS[2], LONG[4])
+    d.reach(stages[2][0], 1, ROWS[4])
+    d.reach(stages[3][0], 1, ROWS[2])
 
 
-def gates(d, rows):
+def gates(d):
     """The tie gate in the p band with its NMOS under two of its gates, then the kick gate's NMOS stack."""
     p = d.fet("p", 0.35, ["late_b", "float_row", "float_row", "late"], ["VDD", "KICK_B", "VDD", "TIE_B", "VDD"], 0.84,
               x0=d.start("p"), lvt=True)
@@ -457,47 +459,47 @@ def gates(d, rows):
     d.pad("late_b", [(p, 0)], x[0])
     d.pad("float_row", [(p, 1), (p, 2), (n, 0)], x[2])
     d.pad("late", [(p, 3), (n, 1)], x[4])
-    d.drop("late_b", x[0], rows[4], PAD_Y)
-    d.drop("float_row", x[2], rows[3], PAD_Y)
-    d.drop("late", x[4], rows[2], PAD_Y)
+    d.drop("late_b", x[0], ROWS[4], PAD_Y)
+    d.drop("float_row", x[2], ROWS[3], PAD_Y)
+    d.drop("late", x[4], ROWS[2], PAD_Y)
 
     # the PMOS drains reach down through the pad row, KICK_B past the end of the NMOS, TIE_B over its inner node
-    d.reach(p, 1, rows[0])
-    d.reach(p, 3, rows[1])
-    d.reach(n, 0, rows[1])
+    d.reach(p, 1, ROWS[0])
+    d.reach(p, 3, ROWS[1])
+    d.reach(n, 0, ROWS[1])
 
     # TIE_B climbs to the pad row past the last pad, which is free over the tall devices up to the tie device
     jog = snap(x[4] + PAD_PITCH)
-    d.drop("TIE_B", jog, rows[1], PAD_Y)
+    d.drop("TIE_B", jog, ROWS[1], PAD_Y)
     d.at("TIE_B", PAD_Y, jog)
 
     # kick gate NMOS: tall, its two kick_n nodes joined on a row
-    kick = d.fet("N", 0.15, ["late_b", "float_row", "float_row", "late_b"], ["VSS", "kick_n", "KICK_B", "kick_n", "VSS"],
-                 1.5, x0=d.start("N"), lvt=True, limits={2: (0, 2.22)})
+    kick = d.fet("N", 0.15, ["late_b", "float_row", "float_row", "late_b"],
+                 ["VSS", "kick_n", "KICK_B", "kick_n", "VSS"], 1.5, x0=d.start("N"), lvt=True, limits={2: (0, 2.22)})
     g, x = kick.gate_x, kick.node_x
     d.pad("late_b", [(kick, 0)], g[0], ROWS[4])
     d.pad("late_b", [(kick, 3)], g[3], ROWS[4])
-    d.at("late_b", rows[4], g[0])
-    d.at("late_b", rows[4], g[3])
+    d.at("late_b", ROWS[4], g[0])
+    d.at("late_b", ROWS[4], g[3])
 
     # The float_row bar drops to its row in li, so that late_b's row passes over it.
     d.pad("float_row", [(kick, 1), (kick, 2)], x[2], ROWS[4], landing=False)
-    d.li("float_row", x[2] - 0.085, rows[3] - 0.085, x[2] + 0.085, ROWS[4])
-    d.mcon("float_row", x[2], rows[3])
-    d.lift("float_row", x[2], rows[3], LONG[2])
-    d.reach(kick, 2, rows[0])
-    d.reach(kick, 1, rows[1])
-    d.reach(kick, 3, rows[1])
+    d.li("float_row", x[2] - 0.085, ROWS[3] - 0.085, x[2] + 0.085, ROWS[4])
+    d.mcon("float_row", x[2], ROWS[3])
+    d.lift("float_row", x[2], ROWS[3], LONG[2])
+    d.reach(kick, 2, ROWS[0])
+    d.reach(kick, 1, ROWS[1])
+    d.reach(kick, 3, ROWS[1])
 
 
-def transfer(d, rows):
+def transfer(d):
     """The transmission gate, the kick device and the final PMOS, all tall."""
     tn = d.fet("N", 0.15, ["late_b"], ["PREDRIVE", "P1_GATE"], 2.0, x0=d.start("N"))
     d.pad("late_b", [(tn, 0)], tn.node_x[1], ROWS[4])
-    d.at("late_b", rows[4], tn.node_x[1])
-    d.reach(tn, 0, rows[3])
-    d.lift("PREDRIVE", tn.node_x[0], rows[3], LONG[4])
-    d.reach(tn, 1, rows[1])
+    d.at("late_b", ROWS[4], tn.node_x[1])
+    d.reach(tn, 0, ROWS[3])
+    d.lift("PREDRIVE", tn.node_x[0], ROWS[3], LONG[4])
+    d.reach(tn, 1, ROWS[1])
 
     # The kick device has six fingers to fit the row, with P1's gate on both ends so that the PMOS half of the
     # transmission gate shares one.
@@ -505,51 +507,53 @@ def transfer(d, rows):
                  2.0, x0=d.start("P"))
     x = kick.node_x
     d.pad("KICK_B", [(kick, index) for index in range(6)], x[1], ROWS[0])
-    d.at("KICK_B", rows[0], x[1])
+    d.at("KICK_B", ROWS[0], x[1])
     d.pad("late", [(kick, 6)], kick.gate_x[6], ROWS[0])
-    d.drop("late", kick.gate_x[6], rows[2], ROWS[0])
+    d.drop("late", kick.gate_x[6], ROWS[2], ROWS[0])
     for index in (0, 2, 4, 6):
-        d.reach(kick, index, rows[1])
-    d.reach(kick, 7, rows[4], track=False)
-    d.lift("PREDRIVE", x[7], rows[4], LONG[4])
+        d.reach(kick, index, ROWS[1])
+    d.reach(kick, 7, ROWS[4], track=False)
+    d.lift("PREDRIVE", x[7], ROWS[4], LONG[4])
 
+    # P1 and the header take fingers of 2 um, twice the netlist's count, to fit the row.
     final = d.fet("P", 0.15, ["P1_GATE"] * 4, ["VDD", "WWL", "VDD", "WWL", "VDD"], 2.0, x0=d.start("P"))
     d.pad("P1_GATE", [(final, index) for index in range(4)], final.node_x[2], ROWS[0])
-    d.drop("P1_GATE", final.node_x[2], rows[1], ROWS[0])
+    d.drop("P1_GATE", final.node_x[2], ROWS[1], ROWS[0])
     for index in (1, 3):
-        d.reach(final, index, rows[2])
+        d.reach(final, index, ROWS[2])
 
 
-def sense(d, rows):
+def sense(d):
     """The tie device and the PMOS of P1's gate sense inverter."""
     tie = d.fet("p", 0.15, ["TIE_B"], ["P1_GATE", "WWL"], 0.42, x0=d.start("p"))
     d.pad("TIE_B", [(tie, 0)], tie.node_x[1])
     d.at("TIE_B", PAD_Y, tie.node_x[1])
-    d.reach(tie, 0, rows[1])
-    d.reach(tie, 1, rows[4], track=False)
-    d.drop("WWL", tie.node_x[1], rows[2], rows[4])
+    d.reach(tie, 0, ROWS[1])
+    d.reach(tie, 1, ROWS[4], track=False)
+    d.drop("WWL", tie.node_x[1], ROWS[2], ROWS[4])
 
     p = d.fet("p", 0.15, ["P1_GATE"], ["VDD", "p1_sense"], 0.42, x0=d.start("p"))
     d.pad("P1_GATE", [(p, 0)], p.node_x[0])
-    d.drop("P1_GATE", p.node_x[0], rows[1], PAD_Y)
-    d.reach(p, 1, rows[3])
+    d.drop("P1_GATE", p.node_x[0], ROWS[1], PAD_Y)
+    d.reach(p, 1, ROWS[3])
 
 
-def pull_down(d, rows):
+def pull_down(d):
     """N1 with the sense NMOS and the WWL ballast on its VSS end, and N1's gate pull-up."""
+    # N1 takes three fingers of 1.665 um for the netlist's two of 2.5 um, which do not fit the row.
     n1 = d.fet("N", [0.15, 0.15, 0.5, 0.15, 0.15, 0.15], ["P1_GATE"] * 2 + ["WWL"] + ["N1_GATE"] * 3,
                ["VSS", "p1_sense", "VSS", "VSS", "WWL", "VSS", "WWL"], [2.0, 2.0, 1.0] + [1.665] * 3, x0=d.start("N"))
     g, x = n1.gate_x, n1.node_x
     d.pad("P1_GATE", [(n1, 0), (n1, 1)], x[0], ROWS[4])
-    d.drop("P1_GATE", x[0], rows[1], ROWS[4])
-    d.reach(n1, 1, rows[3])
+    d.drop("P1_GATE", x[0], ROWS[1], ROWS[4])
+    d.reach(n1, 1, ROWS[3])
     d.pad("WWL", [(n1, 2)], g[2], ROWS[4])
-    d.drop("WWL", g[2], rows[2], ROWS[4])
+    d.drop("WWL", g[2], ROWS[2], ROWS[4])
     d.pad("N1_GATE", [(n1, index) for index in (3, 4, 5)], x[5], ROWS[4])
-    d.at("N1_GATE", rows[4], x[5])
+    d.at("N1_GATE", ROWS[4], x[5])
     for index in (4, 6):
-        d.reach(n1, index, rows[2])
-    d.lift("WWL", x[6], rows[2], LONG[4])
+        d.reach(n1, index, ROWS[2])
+    d.lift("WWL", x[6], ROWS[2], LONG[4])
 
     # XBP3's gate is tied to the VSS rail in li, and the three n1_p nodes are joined on a row
     up = d.fet("P", [0.5] + [0.35] * 4, ["VSS", "en", "en", "p1_sense", "p1_sense"],
@@ -560,14 +564,14 @@ def pull_down(d, rows):
     d.pad("en", [(up, 1), (up, 2)], x[2], ROWS[0])
     d.down("en", x[2], LONG[3], ROWS[0])
     d.pad("p1_sense", [(up, 3), (up, 4)], x[4], ROWS[0])
-    d.drop("p1_sense", x[4], rows[3], ROWS[0])
+    d.drop("p1_sense", x[4], ROWS[3], ROWS[0])
     for index in (1, 3, 5):
-        d.reach(up, index, rows[1])
+        d.reach(up, index, ROWS[1])
     for index in (0, 4):
-        d.reach(up, index, rows[4])
+        d.reach(up, index, ROWS[4])
 
 
-def header(d, rows):
+def header(d):
     """N1's gate pull-downs and the header inverter, then the header."""
     n = d.fet("n", 0.15, ["en", "en", "float_row"], ["N1_GATE", "VSS", "N1_GATE", "VSS"], [1.0, 1.0, 0.42],
               x0=d.start("n"), lvt=True)
@@ -576,17 +580,17 @@ def header(d, rows):
     d.down("en", x[1], LONG[3], PAD_Y)
     d.pad("float_row", [(n, 2)], x[3])
     d.down("float_row", x[3], LONG[2], PAD_Y)
-    d.reach(n, 0, rows[1])
-    d.reach(n, 2, rows[1])
-    d.reach(n, 0, rows[3])
-    d.reach(n, 0, rows[4])
+    d.reach(n, 0, ROWS[1])
+    d.reach(n, 2, ROWS[1])
+    d.reach(n, 0, ROWS[3])
+    d.reach(n, 0, ROWS[4])
 
     # The inverter PMOS turns its source to the right, so that its pad clears float_row's.
     start = max(d.start("p"), snap(x[3] + 0.18))
     rip = d.fet("p", 0.35, ["HEADER_B"], ["HEADER_OFF", "VDD"], 0.84, x0=start, lvt=True)
     d.pad("HEADER_B", [(rip, 0)], rip.node_x[1])
     d.down("HEADER_B", rip.node_x[1], LONG[0], PAD_Y)
-    d.reach(rip, 0, rows[2])
+    d.reach(rip, 0, ROWS[2])
 
     stack = d.fet("N", 0.15, ["HEADER_B", "N1_GATE", "N1_GATE", "HEADER_B"],
                   ["HEADER_OFF", "rin_n", "VSS", "rin_n", "HEADER_OFF"], 1.25, x0=d.start("N"), lvt=True,
@@ -596,24 +600,24 @@ def header(d, rows):
         d.pad("HEADER_B", [(stack, index)], g[index], ROWS[4])
         d.down("HEADER_B", g[index], LONG[0], ROWS[4])
     d.pad("N1_GATE", [(stack, 1), (stack, 2)], x[2], ROWS[4], landing=False)
-    d.li("N1_GATE", x[2] - 0.085, rows[3] - 0.085, x[2] + 0.085, ROWS[4])
-    d.mcon("N1_GATE", x[2], rows[3])
-    d.at("N1_GATE", rows[3], x[2])
+    d.li("N1_GATE", x[2] - 0.085, ROWS[3] - 0.085, x[2] + 0.085, ROWS[4])
+    d.mcon("N1_GATE", x[2], ROWS[3])
+    d.at("N1_GATE", ROWS[3], x[2])
     for index in (1, 3):
-        d.reach(stack, index, rows[1])
+        d.reach(stack, index, ROWS[1])
     for index in (0, 4):
-        d.reach(stack, index, rows[2])
+        d.reach(stack, index, ROWS[2])
 
     hdr = d.fet("P", 0.15, ["HEADER_OFF"] * 8, ["VDD", "VVDD"] * 4 + ["VDD"], 2.0, x0=d.start("P"))
     x = hdr.node_x
     d.pad("HEADER_OFF", [(hdr, index) for index in range(8)], x[4], ROWS[0])
-    d.drop("HEADER_OFF", x[4], rows[2], ROWS[0])
+    d.drop("HEADER_OFF", x[4], ROWS[2], ROWS[0])
     for index in (1, 3, 5, 7):
-        d.reach(hdr, index, rows[3])
-    d.lift("VVDD", x[7], rows[3], LONG[3])
+        d.reach(hdr, index, ROWS[3])
+    d.lift("VVDD", x[7], ROWS[3], LONG[3])
 
 
-def read_buffer(d, rows):
+def read_buffer(d):
     """The RWL buffer, its NMOS under the second PMOS finger."""
     p = d.fet("p", 0.15, ["RWL_B"] * 2, ["VDD", "RWL", "VDD"], 1.0, x0=d.start("p"))
     n = d.fet("n", 0.15, ["RWL_B"], ["RWL", "VSS"], 1.0, gate_x=p.gate_x[1:], span=(p.node_x[1] - 0.125, p.x1))
@@ -621,36 +625,36 @@ def read_buffer(d, rows):
     d.li("RWL", below[1] - 0.085, below[3], below[1] + 0.085, above[2])
     d.pad("RWL_B", [(p, 0), (p, 1), (n, 0)], p.node_x[0])
     d.down("RWL_B", p.node_x[0], LONG[1], PAD_Y)
-    d.reach(p, 1, rows[1])
-    return p.x1
+    return p
 
 
 def driver():
     """The WWL driver, header and RWL buffer on one row, inputs at the left and output straps at the right."""
     d = Driver()
-    rows = ROWS
-    inverters(d, rows)
-    predriver(d, rows)
-    chain(d, rows)
-    gates(d, rows)
-    transfer(d, rows)
-    sense(d, rows)
-    pull_down(d, rows)
-    header(d, rows)
-    end = read_buffer(d, rows)
+    inverters(d)
+    predriver(d)
+    chain(d)
+    gates(d)
+    transfer(d)
+    sense(d)
+    pull_down(d)
+    header(d)
+    buffer = read_buffer(d)
+    output, end = buffer.node_x[1], buffer.x1
 
-    # output straps, fed by RWL's row and by the met3 rows of VVDD and WWL
+    # Output straps from the RWL buffer's output on, fed by RWL's own contact and by the met3 rows of VVDD and
+    # WWL; only li and met2 lie under them.
     straps = {}
     for index, net in enumerate(("RWL", "VVDD", "WWL")):
-        x = snap(end + 0.3 + index * STRAP_PITCH)
+        x = snap(output + index * STRAP_PITCH)
         straps[net] = x
         d.rect("met2", net, x - STRAP_WIDTH / 2, STRAP_SPAN[0], x + STRAP_WIDTH / 2, STRAP_SPAN[1])
-    d.via("RWL", straps["RWL"], rows[1])
-    d.at("RWL", rows[1], straps["RWL"])
+    d.reach(buffer, 1, ROWS[1], track=False)
+    d.via("RWL", output, ROWS[1])
     for net, long in (("VVDD", LONG[3]), ("WWL", LONG[4])):
         d.via2(net, straps[net], long)
         d.at3(net, long, straps[net])
-    width = snap(straps["WWL"] + STRAP_WIDTH / 2 + 0.25)
+    width = snap(max(straps["WWL"] + STRAP_WIDTH / 2 + 0.25, end + 0.3))
 
     # inputs at the left edge
     d.at3("HEADER_B", LONG[0], 0)
@@ -662,7 +666,7 @@ def driver():
 
     d.width = width
     d.outputs = {net: (x, *STRAP_SPAN) for net, x in straps.items()}
-    d.inputs = {"EN_B": ("met1", 0, rows[0]), "FLOAT_B": ("met1", 0, rows[1]), "HEADER_B": ("met3", 0, LONG[0]),
+    d.inputs = {"EN_B": ("met1", 0, ROWS[0]), "FLOAT_B": ("met1", 0, ROWS[1]), "HEADER_B": ("met3", 0, LONG[0]),
                 "RWL_B": ("met3", 0, LONG[1])}
     return d
 
