@@ -477,3 +477,30 @@ ss_cold and 1.20 V it rose from 0.3 uA to 2.4 uA over the last 20 ns (``powerup`
 that start at 0 V with no operating point were still drifting through leakage. The idle currents
 now come from the bench ``idle``, which starts at the idle state and waits 60 ns with the clock
 stopped. At ss_cold it reads -0.05 uA, under the transient's resolution, and the datasheet says so.
+
+P1 and N1 on together at the restore
+------------------------------------
+
+In collapse-only and off modes there is no float, so at the restore the predriver was lifted only
+by its 0.84/0.35 device while N1's gate rose through a 4 um stack. At fs_cold and 1.80 V
+(``boost``, schematic) P1 and N1 conducted together for 0.20 ns in every write, and the header
+came back while WWL was still high. The pull-up of N1's gate now passes through XBP2, whose gate
+is P1's gate sensed by a low-threshold inverter (XSP and XSN), so N1 turns on only once P1's gate
+is high, and the header inverter's pull-down has XRN2 on N1's gate in series, so VVDD recovers
+after WWL is low. The overlap is 0 ns at every point run.
+
+The first version of the fix gave the predriver a 3.5 um pull-up. P1's gate then rose in 70 ps,
+and its gate-drain charge, with N1's gate charge after it, lifted the briefly floating WWL to
+1.926 V at fs_cold and 1.80 V, above the 1.90 V limit. The predriver's pull-up is 1.5 um, the
+sense inverter's NMOS 4 um, and a 0.42/0.5 device starts N1's gate below its threshold as the
+row enable falls. WWL then peaks at 1.841 V at fs_cold and 1.860 V at ss_cold, both at 1.80 V
+(schematic).
+
+N1's gate above VDD at the start of a write
+-------------------------------------------
+
+The en-gated PMOS of N1's gate pull-up sat next to N1's gate, and its channel charge as the row
+enable rose pushed the gate to 2.02 V at fs_cold and 1.80 V (``boost``, schematic) before the
+1 um pull-down took it. The en device now sits at the rail, the pull-down is 2 um, and the gate
+peaks at 1.858 V. Every gate node of the driver is written by ``boost`` and held to 1.90 V by the
+own row ``gate_peak``. The predriver's own peak, 1.876 V at the same point, is the nearest.

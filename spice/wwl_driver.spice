@@ -64,7 +64,7 @@ XP1 WWL P1_GATE VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 
 XN1 WWL N1_GATE VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
 
 * WWL ballast
-XCW VSS WWL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.52 as=0.52 pd=3.04 ps=3.04 $ gate-only load trims the overshoot at fast hot corners
+XCW VSS WWL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.52 as=0.52 pd=3.04 ps=3.04 $ gate-only load, 32 mV off the peak at ff_hot and 1.50 V but 2.6 points of overshoot at ss_cold and 1.20 V (schematic)
 
 * header inverter
 * The header comes back only once N1's gate is high, so VVDD recovers after WWL is pulled low. In mode off
