@@ -63,6 +63,13 @@ the 1.90 V that the specification allows.
      - reserved
      - Acts as off.
 
+The row header is one PMOS of 16 um at minimum length for the row's 16 cells, so each cell has
+1 um of header against its own 0.42 um pull-ups. It is sized for the cells' recovery after the
+write, which sets the write time, and not as a weak header that the cells pull down while it is
+on. The collapse comes from turning the header off from T1 to the end of T2 in boost and
+collapse-only modes. In mode off the header stays on. The header comes back only after N1 has
+pulled WWL low, so the written cells regenerate with their pass devices off.
+
 Slice pins
 ----------
 
