@@ -12,6 +12,7 @@ from draw import LAYERS, RAIL_WIDTH, ROW_HEIGHT, box, label, snap, square
 # bands of a row: n band, gate pads, p band; a tall device fills the row and takes its gates out at one end
 N_BOTTOM, N_TOP = 0.40, 1.40
 PAD_Y = 1.675
+LOW_PAD_Y = 1.425
 P_BOTTOM, P_TOP = 2.0, 3.0
 TALL_P_BOTTOM = 0.815
 TALL_N_TOP = 2.615
@@ -23,11 +24,11 @@ LONG = (0.35, 0.98, 1.61, 2.24, 2.87)
 # height that a diffusion of each kind may take
 SPAN = {"n": (N_BOTTOM, N_TOP), "p": (P_BOTTOM, P_TOP), "N": (N_BOTTOM, TALL_N_TOP), "P": (TALL_P_BOTTOM, P_TOP)}
 
-# li of a diffusion node stays clear of the gate pads
-REACH = {"n": (0.0, 1.335), "p": (2.015, ROW_HEIGHT), "N": (0.0, 2.55), "P": (0.88, ROW_HEIGHT)}
+# li of a tall device's node stays clear of its gate pads, and a band device's 0.34 um from the pad row
+REACH = {"N": (0.0, 2.55), "P": (0.88, ROW_HEIGHT)}
 
 # wells, taps and implants
-WELL_BOTTOM = {"p": 1.755, "P": 0.635}
+TALL_P_WELL = 0.635
 WELL_STRIP = 2.96
 WELL_TOP = ROW_HEIGHT + 0.42
 STRAP_WELL = 2.40
@@ -56,9 +57,9 @@ class Fet:
     kind is "n" or "p" for a device in its band, "N" or "P" for a tall one.
     """
 
-    def __init__(self, kind, lengths, gates, nodes, widths, gate_x, span, lvt):
+    def __init__(self, kind, lengths, gates, nodes, widths, gate_x, span, lvt, pad_y):
         self.kind, self.lengths, self.gates, self.nodes, self.lvt = kind, lengths, gates, nodes, lvt
-        self.widths, self.gate_x = widths, gate_x
+        self.widths, self.gate_x, self.pad_y = widths, gate_x, pad_y
         self.x0, self.x1 = span
         inner = [snap((left + right + lengths[index] / 2 - lengths[index + 1] / 2) / 2)
                  for index, (left, right) in enumerate(zip(gate_x, gate_x[1:]))]
@@ -148,7 +149,7 @@ class Driver:
     # devices
 
     def fet(self, kind, length, gates, nodes, widths, x0=None, gate_x=None, span=None, regions=None, lvt=False,
-            contacts=None, limits=None):
+            contacts=None, limits=None, pad_y=PAD_Y):
         """Draw one diffusion with its gates and node contacts."""
         widths = widths if isinstance(widths, list) else [widths] * len(gates)
         lengths = length if isinstance(length, list) else [length] * len(gates)
@@ -162,7 +163,7 @@ class Driver:
                         step = max(step, 0.335)
                     x += (lengths[index] + lengths[index + 1]) / 2 + step
         span = span or (snap(gate_x[0] - lengths[0] / 2 - END), snap(gate_x[-1] + lengths[-1] / 2 + END))
-        fet = Fet(kind, lengths, gates, nodes, widths, gate_x, span, lvt)
+        fet = Fet(kind, lengths, gates, nodes, widths, gate_x, span, lvt, pad_y)
 
         # diffusion and gates, a rectangle for each finger
         steps = [fet.x0]
@@ -188,18 +189,20 @@ class Driver:
         high = max(fet.extent(width)[1] for width in widths)
         if lvt:
             # Band devices carry their threshold layer to the pad row, so that it merges with the other band's.
-            bottom = PAD_Y if kind == "p" else low - 0.18
-            top = PAD_Y if kind == "n" else high + 0.18
+            bottom = pad_y if kind == "p" else low - 0.18
+            top = pad_y if kind == "n" else high + 0.18
             self.lvt.append((fet.x0, bottom, fet.x1, top))
         if kind in "pP":
-            self.wells.append((fet.x0 - 0.18, WELL_BOTTOM[kind], fet.x1 + 0.18, WELL_TOP))
+            bottom = pad_y + 0.08 if kind == "p" else TALL_P_WELL
+            self.wells.append((fet.x0 - 0.18, bottom, fet.x1 + 0.18, WELL_TOP))
 
         # contact every node that has a net
         for index, net in enumerate(nodes):
             if net is None:
                 continue
             y0, y1 = fet.extent(fet.node_width(index))
-            reach = (limits or {}).get(index, REACH[kind])
+            reach = {"n": (0, pad_y - 0.34), "p": (pad_y + 0.34, ROW_HEIGHT)}.get(kind, REACH.get(kind))
+            reach = (limits or {}).get(index, reach)
             low, high = max(y0 + 0.06, reach[0] + 0.08), min(y1 - 0.06, reach[1] - 0.08)
             count = int((high - low - 0.17) / 0.34 + 1e-6) + 1
             if high - low < 0.17:
@@ -224,8 +227,9 @@ class Driver:
             return base
         return round(max(base, PAD_PITCH - (lengths[index] + lengths[index + 1]) / 2), 3)
 
-    def pad(self, net, gates, x, y=PAD_Y, landing=True):
-        """Run gates to a poly bar at height y and contact it once at x."""
+    def pad(self, net, gates, x, y=None, landing=True):
+        """Run gates to a poly bar at height y, by default their band's pad row, and contact it once at x."""
+        y = gates[0][0].pad_y if y is None else y
         lows, highs = [x - 0.135], [x + 0.135]
         for fet, index in gates:
             gx, half = fet.gate_x[index], fet.lengths[index] / 2
@@ -354,11 +358,11 @@ class Driver:
 
     # placement
 
-    def start(self, *kinds):
+    def start(self, *kinds, spans=None):
         """The left edge for a new diffusion of the given kinds, clear of those already drawn beside it."""
         edge = 0.3
         for kind in kinds:
-            low, high = SPAN[kind]
+            low, high = (spans or {}).get(kind, SPAN[kind])
             for x0, y0, x1, y1, other in self.diffs:
                 same = (kind in "nN") == (other in "nN")
                 gap = DIFF_GAP if same else WELL_GAP
@@ -370,13 +374,16 @@ class Driver:
 def inverters(d):
     """EN, FLOAT and the float buffer: PMOS over NMOS on shared gates, outputs straight through the pad row."""
     columns = []
-    for gate, output, count, p_width, n_width in (("EN_B", "en", 3, 0.835, 0.5),
-                                                  ("FLOAT_B", "float_row", 4, 0.875, 0.5),
+    for gate, output, count, p_width, n_width in (("EN_B", "en", 2, 1.25, 0.75),
+                                                  ("FLOAT_B", "float_row", 3, 1.165, 0.665),
                                                   ("float_row", "float_b_buf", 2, 0.84, 1.0)):
-        nodes = [("VDD", output)[(index + (count % 2)) % 2] for index in range(count + 1)]
-        p = d.fet("p", 0.35, [gate] * count, nodes, p_width, x0=d.start("p", "n"), lvt=True)
+        # EN and FLOAT have short NMOS, so their pad row drops to give the PMOS fewer and wider fingers.
+        pad_y = PAD_Y if n_width > 0.75 else LOW_PAD_Y
+        spans = {"p": (P_TOP - p_width, P_TOP), "n": (N_BOTTOM, N_BOTTOM + n_width)}
+        nodes = [("VDD", output)[index % 2] for index in range(count + 1)]
+        p = d.fet("p", 0.35, [gate] * count, nodes, p_width, x0=d.start("p", "n", spans=spans), lvt=True, pad_y=pad_y)
         n = d.fet("n", 0.15, [gate] * count, [net if net != "VDD" else "VSS" for net in nodes], n_width,
-                  gate_x=p.gate_x, span=(p.x0, p.x1), lvt=True)
+                  gate_x=p.gate_x, span=(p.x0, p.x1), lvt=True, pad_y=pad_y)
         for index, net in enumerate(nodes):
             if net == output:
                 d.join(n, p, index)
@@ -384,18 +391,17 @@ def inverters(d):
     (enable, _), (floating, _), (buffer, _) = columns
 
     # inputs from the left edge, each contacted over a source
-    d.pad("EN_B", [(fet, index) for fet in columns[0] for index in range(3)], enable.node_x[1])
+    d.pad("EN_B", [(fet, index) for fet in columns[0] for index in range(2)], enable.node_x[0])
     d.at("EN_B", ROWS[0], 0)
-    d.drop("EN_B", enable.node_x[1], ROWS[0], PAD_Y)
-    d.pad("FLOAT_B", [(fet, index) for fet in columns[1] for index in range(4)], floating.node_x[2])
-    d.at("FLOAT_B", ROWS[1], 0)
-    d.drop("FLOAT_B", floating.node_x[2], ROWS[1], PAD_Y)
+    d.drop("EN_B", enable.node_x[0], ROWS[0], LOW_PAD_Y)
+    d.pad("FLOAT_B", [(fet, index) for fet in columns[1] for index in range(3)], floating.node_x[0])
+    d.at("FLOAT_B", ROWS[3], 0)
+    d.drop("FLOAT_B", floating.node_x[0], ROWS[3], LOW_PAD_Y)
     d.pad("float_row", [(fet, index) for fet in columns[2] for index in range(2)], buffer.node_x[2])
 
     # outputs
-    for index in (0, 2):
-        d.reach(enable, index, ROWS[2])
-    d.lift("en", enable.node_x[2], ROWS[2], LONG[3])
+    d.reach(enable, 1, ROWS[2])
+    d.lift("en", enable.node_x[1], ROWS[2], LONG[3])
     for index in (1, 3):
         d.reach(floating, index, ROWS[3])
     d.drop("float_row", buffer.node_x[2], ROWS[3], PAD_Y)
@@ -666,7 +672,7 @@ def driver():
 
     d.width = width
     d.outputs = {net: (x, *STRAP_SPAN) for net, x in straps.items()}
-    d.inputs = {"EN_B": ("met1", 0, ROWS[0]), "FLOAT_B": ("met1", 0, ROWS[1]), "HEADER_B": ("met3", 0, LONG[0]),
+    d.inputs = {"EN_B": ("met1", 0, ROWS[0]), "FLOAT_B": ("met1", 0, ROWS[3]), "HEADER_B": ("met3", 0, LONG[0]),
                 "RWL_B": ("met3", 0, LONG[1])}
     return d
 
