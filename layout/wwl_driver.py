@@ -28,6 +28,8 @@ SPAN = {"n": (N_BOTTOM, N_TOP), "p": (P_BOTTOM, P_TOP), "N": (N_BOTTOM, TALL_N_T
 REACH = {"N": (0.0, 2.55), "P": (0.88, ROW_HEIGHT)}
 
 # wells, taps and implants
+# A tall PMOS keeps its well half the well spacing off the VSS rail, as the mirrored row's does, and the well along
+# VDD reaches 0.42 um past the rail to be wide enough in a row alone.
 TALL_P_WELL = 0.635
 WELL_STRIP = 2.96
 WELL_TOP = ROW_HEIGHT + 0.42
@@ -377,7 +379,8 @@ def inverters(d):
     for gate, output, count, p_width, n_width in (("EN_B", "en", 2, 1.25, 0.75),
                                                   ("FLOAT_B", "float_row", 3, 1.165, 0.665),
                                                   ("float_row", "float_b_buf", 2, 0.84, 1.0)):
-        # EN and FLOAT have short NMOS, so their pad row drops to give the PMOS fewer and wider fingers.
+        # EN and FLOAT have short NMOS, so their pad row drops to give the PMOS fewer and wider fingers. Widths in
+        # thirds are rounded down to the grid, well within LVS's 1 %.
         pad_y = PAD_Y if n_width > 0.75 else LOW_PAD_Y
         spans = {"p": (P_TOP - p_width, P_TOP), "n": (N_BOTTOM, N_BOTTOM + n_width)}
         nodes = [("VDD", output)[index % 2] for index in range(count + 1)]
@@ -662,7 +665,7 @@ def driver():
         d.at3(net, long, straps[net])
     width = snap(max(straps["WWL"] + STRAP_WIDTH / 2 + 0.25, end + 0.3))
 
-    # inputs at the left edge
+    # HEADER_B and RWL_B enter on met3, which carries them to the header and the RWL buffer at the far end.
     d.at3("HEADER_B", LONG[0], 0)
     d.at3("RWL_B", LONG[1], 0)
     d.draw_tracks()
