@@ -2,94 +2,198 @@
 
 import gdstk
 
-from draw import (GLOBAL_TRACKS, N_BOTTOM, RAIL_Y, SLOT_MARGIN, WWL_Y, box, mos, nfet, pfet, poly_contact, snap,
-                  square, tie_row, via_stack)
+from draw import RAIL_WIDTH, ROW_HEIGHT, box, contact, gate_contact, mcon_pad, snap, square, via_stack
+
+# row tracks on met1, with the cross-coupling runs QB and Q between WWL and VVDD
+TRACKS = {"RWL": 1.095, "WWL": 1.465, "VVDD": 2.79}
+QB_Y = 1.835
+Q_Y = 2.215
+
+LENGTH = 0.15
+WIDTH = 0.42
+
+# diffusion regions: a contact at an end takes 0.055 to the gate and 0.04 of enclosure, a shared one 0.055 each side
+END = 0.265
+SHARED = 0.28
+STACK = 0.21
+DIFF_GAP = 0.27
+
+# The VSS contact at the right edge keeps 0.085 to it, so the mirrored neighbour's contact on the merged diffusion
+# is exactly the licon spacing away.
+EDGE = 0.31
+
+N_BOTTOM = 0.40
+P_TOP = 3.00
+N_CENTRE = N_BOTTOM + WIDTH / 2
+P_CENTRE = P_TOP - WIDTH / 2
+
+# Gate pads sit where the poly, li and licon-to-diffusion spacings of their neighbours leave room. The QB pad and the
+# Q pad on XRD keep 0.47 apart in height, and the Q pad keeps 0.235 from the PMOS diffusion (Magic's licon.9).
+PASS_PAD = 0.25
+RWL_PAD = 0.195
+QB_PAD_Y = 1.79
+Q_PAD_Y = 2.26
+XNQB_PAD_Y = 1.11
+JOG_Y = 1.375
+NPC_BAND = (0.91, 2.465)
+
+TAP_HALF = 0.13
+TAP_PITCH = 0.68
+
+
+def gates(x0, regions):
+    """Left edges of the gates between the given diffusion regions."""
+    edges, x = [], x0 + regions[0]
+    for region in regions[1:]:
+        edges.append(snap(x))
+        x += LENGTH + region
+    return edges
 
 
 class Bitcell:
-    """The 8T cell: one diffusion for the pass devices and pull-downs, the PMOS pair above it, the read stack beside.
+    """The 8T cell: two NMOS diffusions side by side and the PMOS pair above the left one.
 
-    Both pass gates contact the WWL track just under the diffusion, so WWL needs no drop in the cell. The read
-    stack's VSS contact sits on the cell's edge and is shared with the mirrored neighbour.
+    The left diffusion holds XAQ, XNQ, XRD and XRW, the right one XAQB and XNQB, so the two pass devices have the
+    same regions and gate pads. The right diffusion runs to the cell's edge and merges with the mirrored neighbour's.
     """
 
     def __init__(self):
-        self.cell, self.name, self.pins = gdstk.Cell("bitcell"), "bitcell", {}
-        cell = self.cell
-        core = nfet("XAQ", 0.42, 0.15, ["WWL", "QB", "Q", "WWL"], ["WBL", "Q", "VSS", "QB", "WBLX"],
-                    regions=[0.29, 0.29, 0.35, 0.29, 0.29])
-        pair = pfet("XPQ", 0.42, 0.15, ["QB", "Q"], ["Q", "VVDD", "QB"], regions=[0.29, 0.35, 0.29])
-        read = nfet("XRW", 0.42, 0.15, ["RWL", "Q"], ["RBL", None, "VSS"], regions=[0.29, 0.29, 0.29])
-        bottom, top = N_BOTTOM, N_BOTTOM + core.width
-        qb_y, q_y = snap(top + 0.4), snap(top + 1.05)
-        self.p_bottom = snap(q_y + 0.4)
-        self.p_top = snap(self.p_bottom + pair.width)
-        self.rail_y, self.top = snap(self.p_top + 0.755), snap(self.p_top + 1.14)
-        centre, p_centre = (bottom + top) / 2, (self.p_bottom + self.p_top) / 2
+        self.cell, self.name = gdstk.Cell("bitcell"), "bitcell"
+        self.top = ROW_HEIGHT
 
-        # place the devices
-        start = SLOT_MARGIN
-        read_start = start + core.span() + 0.3
-        self.width = snap(read_start + read.span() - 0.145)
-        nodes = {}
-        for device, x0, y0 in ((core, start, bottom), (pair, start + 0.44, self.p_top), (read, read_start, bottom)):
-            for net, x, y, what, extent in mos(cell, device, x0, y0, gate_pads=False):
-                nodes.setdefault((device.kind, net), []).append(x)
-        gate_x, _ = core.layout(start)
-        read_x, _ = read.layout(read_start)
-        q_x, qb_x = nodes[("n", "Q")][0], nodes[("n", "QB")][0]
-        vss_x, read_vss_x = nodes[("n", "VSS")]
+        # gates, left to right
+        left = 0.15
+        aq, nq, rd, rw = gates(left, [END, SHARED, SHARED, STACK, END])
+        left_end = snap(rw + LENGTH + END)
+        right = snap(left_end + DIFF_GAP)
+        aqb, nqb = gates(right, [END, SHARED, EDGE])
+        self.width = snap(nqb + LENGTH + EDGE)
+        self.gate_x = {"XAQ": aq, "XNQ": nq, "XRD": rd, "XRW": rw, "XAQB": aqb, "XNQB": nqb}
 
-        # contact both pass gates on the WWL track
-        for x in (gate_x[0], gate_x[3]):
-            box(cell, "poly", x - 0.075, WWL_Y, x + 0.075, bottom)
-            poly_contact(cell, x, WWL_Y)
-            via_stack(cell, x, WWL_Y, metal2=False)
+        # contacts on the diffusions
+        near = 0.055 + 0.085
+        self.nodes = {
+            "WBL": snap(aq - near), "Q": snap(aq + LENGTH + near), "VSS": snap(nq + LENGTH + near),
+            "RBL": snap(rw + LENGTH + near), "WBLX": snap(aqb - near), "QB": snap(aqb + LENGTH + near),
+            "VSS_EDGE": snap(nqb + LENGTH + near), "P_QB": snap(rd + LENGTH + near),
+        }
+        self.pins = {net: self.nodes[net] for net in ("WBL", "WBLX", "RBL")}
 
-        # cross-couple the inverters
-        for x in gate_x[1:3]:
-            box(cell, "poly", x - 0.075, top, x + 0.075, self.p_bottom)
-        box(cell, "poly", read_x[1] - 0.075, top, read_x[1] + 0.075, q_y)
-        for x, y in ((gate_x[2], q_y), (gate_x[1], qb_y)):
-            poly_contact(cell, x, y)
+        self.draw_devices(left, left_end, right)
+        self.draw_q()
+        self.draw_qb()
+        self.draw_ports()
+        self.draw_wells()
 
-        # Shift the read gate's contact inwards and merge its poly cut with the mirrored cell's, to clear the
-        # neighbour's contact.
-        read_pad_x = read_x[1] - 0.09
-        poly_contact(cell, read_pad_x, q_y)
-        box(cell, "npc", read_pad_x, q_y - 0.185, self.width, q_y + 0.185)
-        box(cell, "li", q_x - 0.165, q_y - 0.085, read_pad_x, q_y + 0.085)
-        box(cell, "li", gate_x[1], qb_y - 0.085, qb_x + 0.165, qb_y + 0.085)
-        for x, y in ((q_x, q_y), (qb_x, qb_y)):
-            square(cell, "mcon", x, y, 0.17)
-            square(cell, "met1", x, y, 0.26, 0.32)
-            via_stack(cell, x, centre, metal2=False)
-            via_stack(cell, x, p_centre, metal2=False)
-            box(cell, "met1", x - 0.07, centre, x + 0.07, p_centre)
+    def draw_devices(self, left, left_end, right):
+        cell, nodes, gate_x = self.cell, self.nodes, self.gate_x
+        box(cell, "diff", left, N_BOTTOM, left_end, N_BOTTOM + WIDTH)
+        box(cell, "diff", right, N_BOTTOM, self.width, N_BOTTOM + WIDTH)
+        box(cell, "diff", gate_x["XNQ"] - END, P_TOP - WIDTH, gate_x["XRD"] + LENGTH + END, P_TOP)
 
-        # read wordline on its track
-        box(cell, "poly", read_x[0] - 0.075, GLOBAL_TRACKS["RWL"], read_x[0] + 0.075, bottom)
-        poly_contact(cell, read_x[0], GLOBAL_TRACKS["RWL"])
-        via_stack(cell, read_x[0], GLOBAL_TRACKS["RWL"], metal2=False)
+        # gates, the storage pair's running on into the PMOS
+        tops = {"XAQ": TRACKS["WWL"] + 0.165, "XAQB": TRACKS["WWL"] + 0.165, "XNQ": P_TOP + 0.13,
+                "XRD": P_TOP + 0.13, "XRW": TRACKS["RWL"] + 0.165, "XNQB": XNQB_PAD_Y + 0.165}
+        for name, x in gate_x.items():
+            box(cell, "poly", x, N_BOTTOM - 0.13, x + LENGTH, tops[name])
 
-        # bitlines, rails and the cell supply
-        for net in ("WBL", "WBLX", "RBL"):
-            self.pins[net] = nodes[("n", net)][0]
-            via_stack(cell, self.pins[net], centre)
-        for x in (vss_x, read_vss_x):
-            box(cell, "li", x - 0.085, RAIL_Y - 0.165, x + 0.085, top - 0.1)
-        vvdd_x = nodes[("p", "VVDD")][0]
-        via_stack(cell, vvdd_x, p_centre)
-        box(cell, "met2", vvdd_x - 0.07, GLOBAL_TRACKS["VVDD"], vvdd_x + 0.07, p_centre)
-        square(cell, "via", vvdd_x, GLOBAL_TRACKS["VVDD"], 0.15)
-        square(cell, "met2", vvdd_x, GLOBAL_TRACKS["VVDD"], 0.26, 0.32)
-        self.draw_bands(bottom, top)
+        # NMOS contacts and the VSS drops
+        for net in ("Q", "VSS", "QB", "VSS_EDGE"):
+            contact(cell, nodes[net], N_CENTRE)
+        for net in ("VSS", "VSS_EDGE"):
+            box(cell, "li", nodes[net] - 0.085, 0, nodes[net] + 0.085, N_CENTRE)
 
-    def draw_bands(self, bottom, top):
+        # The drain pads of the PMOS lie flat to keep 0.17 from the QB and Q pads below.
+        contact(cell, nodes["Q"], P_CENTRE, along="x")
+        contact(cell, nodes["VSS"], P_CENTRE)
+        contact(cell, nodes["P_QB"], P_CENTRE, along="x")
+        mcon_pad(cell, nodes["VSS"], TRACKS["VVDD"])
+
+    def draw_q(self):
+        cell, nodes, gate_x = self.cell, self.nodes, self.gate_x
+        q_x = nodes["Q"]
+        strap = (snap(q_x - 0.21), snap(q_x - 0.04))
+        self.strap_x = snap(sum(strap) / 2)
+
+        # rise from the NMOS drain, step left of the QB pad and go on to the PMOS drain
+        box(cell, "li", q_x - 0.085, N_CENTRE, q_x + 0.085, JOG_Y + 0.085)
+        box(cell, "li", strap[0], JOG_Y - 0.085, q_x + 0.085, JOG_Y + 0.085)
+        box(cell, "li", strap[0], JOG_Y - 0.085, strap[1], P_CENTRE + 0.085)
+
+        # gate of XRD and XPQB in li
+        q_gate = snap(gate_x["XRD"] + LENGTH / 2)
+        gate_contact(cell, q_gate, Q_PAD_Y)
+        box(cell, "li", strap[0], Q_Y - 0.085, q_gate + 0.085, Q_Y + 0.085)
+
+        # gate of XNQB, contacted low and reached in met1 over QB's riser
+        self.q_far = q_far = snap(gate_x["XNQB"] + LENGTH + 0.05)
+        box(cell, "poly", gate_x["XNQB"], XNQB_PAD_Y - 0.165, q_far + 0.135, XNQB_PAD_Y + 0.165)
+        gate_contact(cell, q_far, XNQB_PAD_Y)
+        box(cell, "li", q_far - 0.085, XNQB_PAD_Y, q_far + 0.085, Q_Y + 0.085)
+        for x in (q_gate, q_far):
+            mcon_pad(cell, x, Q_Y)
+        box(cell, "met1", q_gate, Q_Y - 0.07, q_far, Q_Y + 0.07)
+
+    def draw_qb(self):
+        cell, nodes, gate_x = self.cell, self.nodes, self.gate_x
+        qb_x, qb_gate = nodes["QB"], snap(gate_x["XNQ"] + LENGTH / 2)
+
+        # riser from the NMOS drain, over to the PMOS drain
+        box(cell, "li", qb_x - 0.085, N_CENTRE, qb_x + 0.085, P_CENTRE + 0.085)
+        box(cell, "li", nodes["P_QB"], P_CENTRE - 0.085, qb_x + 0.085, P_CENTRE + 0.085)
+
+        # Q also carries XRD's gate, so QB's run spans Q's columns to bring their wire within 10%.
+        gate_contact(cell, qb_gate, QB_PAD_Y)
+        for x in (qb_gate, qb_x):
+            mcon_pad(cell, x, QB_Y)
+        box(cell, "met1", self.strap_x, QB_Y - 0.07, self.q_far, QB_Y + 0.07)
+
+    def draw_ports(self):
+        cell, gate_x, width = self.cell, self.gate_x, self.width
+
+        # Both pass gates are contacted the same distance left of the gate, so the two devices have the same shape.
+        for name in ("XAQ", "XAQB"):
+            gate = gate_x[name]
+            pad = snap(gate + LENGTH / 2 - PASS_PAD)
+            box(cell, "poly", pad - 0.135, TRACKS["WWL"] - 0.165, gate + LENGTH, TRACKS["WWL"] + 0.165)
+            gate_contact(cell, pad, TRACKS["WWL"])
+            mcon_pad(cell, pad, TRACKS["WWL"])
+
+        # The read wordline pad sits right of its gate, 0.21 from XRD's gate.
+        rwl_pad = snap(gate_x["XRW"] + RWL_PAD)
+        box(cell, "poly", gate_x["XRW"], TRACKS["RWL"] - 0.165, rwl_pad + 0.135, TRACKS["RWL"] + 0.165)
+        gate_contact(cell, rwl_pad, TRACKS["RWL"])
+        mcon_pad(cell, rwl_pad, TRACKS["RWL"])
+
+        # bitlines and row tracks
+        for x in self.pins.values():
+            contact(cell, x, N_CENTRE, along="x")
+            via_stack(cell, x, N_CENTRE)
+            box(cell, "met2", x - 0.07, 0, x + 0.07, ROW_HEIGHT)
+        for y in TRACKS.values():
+            box(cell, "met1", 0, y - 0.07, width, y + 0.07)
+
+        # one npc band over every poly contact
+        box(cell, "npc", 0, NPC_BAND[0], width, NPC_BAND[1])
+
+    def draw_wells(self):
         cell, width = self.cell, self.width
-        box(cell, "nsdm", 0, bottom - 0.125, width, top + 0.125)
-        box(cell, "psdm", 0, self.p_bottom - 0.125, width, self.p_top + 0.3)
-        box(cell, "nwell", 0, self.p_bottom - 0.3, width, self.top)
-        box(cell, "nsdm", 0, self.p_top + 0.3, width, self.top - 0.055)
-        box(cell, "tap", 0.3, self.p_top + 0.55, width - 0.3, self.p_top + 0.96)
-        tie_row(cell, 0.3, width - 0.3, self.rail_y, 0, width)
+
+        # Taps stop short of the edges, by the nwell's enclosure at VDD and by half the tap spacing at VSS.
+        for y, implant, inset in ((0, "psdm", 0.135), (ROW_HEIGHT, "nsdm", 0.18)):
+            box(cell, "tap", inset, y - TAP_HALF, width - inset, y + TAP_HALF)
+            box(cell, implant, 0, y - 0.255, width, y + 0.255)
+            box(cell, "li", 0, y - 0.085, width, y + 0.085)
+            box(cell, "met1", 0, y - RAIL_WIDTH / 2, width, y + RAIL_WIDTH / 2)
+            count = int((width - 2 * inset - 0.24 - 0.17) / TAP_PITCH) + 1
+            first = snap(width / 2 - (count - 1) * TAP_PITCH / 2)
+            for index in range(count):
+                square(cell, "licon", first + index * TAP_PITCH, y, 0.17)
+                square(cell, "mcon", first + index * TAP_PITCH, y, 0.17)
+
+        # implants and the PMOS well
+        split = snap(P_TOP - WIDTH - 0.125)
+        box(cell, "nsdm", 0, 0.255, width, split)
+        box(cell, "psdm", 0, split, width, ROW_HEIGHT - 0.255)
+        box(cell, "nwell", 0, P_TOP - WIDTH - 0.18, width, ROW_HEIGHT + TAP_HALF + 0.18)
+        box(cell, "boundary", 0, 0, width, ROW_HEIGHT)

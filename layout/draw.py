@@ -69,6 +69,26 @@ def via_stack(cell, x, y, from_li=True, metal2=True):
         square(cell, "met2", x, y, 0.26, 0.32)
 
 
+def contact(cell, x, y, along="y"):
+    """A licon with its li pad, the pad's wider enclosure along x or y."""
+    square(cell, "licon", x, y, 0.17)
+    if along == "x":
+        square(cell, "li", x, y, 0.33, 0.17)
+    else:
+        square(cell, "li", x, y, 0.17, 0.33)
+
+
+def gate_contact(cell, x, y, along="y"):
+    """A poly pad with its licon and li; npc is left to the caller, which merges it with its neighbours'."""
+    square(cell, "poly", x, y, 0.27, 0.33)
+    contact(cell, x, y, along)
+
+
+def mcon_pad(cell, x, y):
+    square(cell, "mcon", x, y, 0.17)
+    square(cell, "met1", x, y, 0.29, 0.23)
+
+
 def poly_contact(cell, x, y):
     square(cell, "poly", x, y, 0.33)
     square(cell, "licon", x, y, 0.17)
