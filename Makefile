@@ -17,6 +17,7 @@ deps:
 # drawn row and array, and their picture
 gds: deps
 	$(PYTHON) layout/boost_row.py build/gds/boost_row.gds
+	$(PYTHON) layout/rf_array.py build/gds/rf_array.gds
 
 layout: gds
 	klayout -zz -r layout/plot_boost_row.py

@@ -8,8 +8,11 @@ import pya
 GDS = "build/gds/boost_row.gds"
 PNG = "doc/boost_row_layout.png"
 WIDTH = 1200
-ZOOM = (38.0, 88.0)
 GAP = 12
+
+# the detail runs from this far inside the driver over the first cells
+DRIVER_TAIL = 8.0
+DETAIL_CELLS = 4
 
 # colours of the drawn layers, lowest first
 STYLE = [
@@ -53,8 +56,12 @@ for (layer, datatype), name, colour, pattern in STYLE:
     view.insert_layer(view.end_layers(), props)
 
 # render the whole row above the driver's last stages and the first cells
-outline = view.active_cellview().layout().top_cell().dbbox().enlarged(0.5, 0.5)
-detail = pya.DBox(ZOOM[0], outline.bottom, ZOOM[1], outline.top)
+layout = view.active_cellview().layout()
+outline = layout.top_cell().dbbox().enlarged(0.5, 0.5)
+driver_end = layout.cell("wwl_driver").dbbox().right
+cell_width = layout.cell("bitcell").dbbox().width()
+zoom = (max(outline.left, driver_end - DRIVER_TAIL), driver_end + DETAIL_CELLS * cell_width)
+detail = pya.DBox(zoom[0], outline.bottom, zoom[1], outline.top)
 with tempfile.TemporaryDirectory() as folder:
     upper = render(view, outline, WIDTH, folder, "row.png")
     lower = render(view, detail, WIDTH, folder, "detail.png")
@@ -70,4 +77,4 @@ for y in range(lower.height()):
         picture.set_pixel(x, upper.height() + GAP + y, lower.pixel(x, y))
 os.makedirs(os.path.dirname(PNG), exist_ok=True)
 picture.write_png(PNG)
-print(f"plot: wrote {PNG}, {WIDTH} x {picture.height()} px, the row and x = {ZOOM[0]:g} to {ZOOM[1]:g} um")
+print(f"plot: wrote {PNG}, {WIDTH} x {picture.height()} px, the row and x = {zoom[0]:.1f} to {zoom[1]:.1f} um")
