@@ -5,9 +5,9 @@ import gdstk
 from draw import RAIL_WIDTH, ROW_HEIGHT, box, contact, gate_contact, mcon_pad, snap, square, via_stack
 
 # row tracks on met1, with the cross-coupling runs QB and Q between WWL and VVDD
-TRACKS = {"RWL": 1.095, "WWL": 1.465, "VVDD": 2.79}
-QB_Y = 1.835
-Q_Y = 2.215
+TRACKS = {"RWL": 1.10, "WWL": 1.47, "VVDD": 2.79}
+QB_Y = 1.84
+Q_Y = 2.22
 
 LENGTH = 0.15
 WIDTH = 0.42
