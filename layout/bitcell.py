@@ -22,6 +22,7 @@ DIFF_GAP = 0.27
 # is exactly the licon spacing away.
 EDGE = 0.31
 
+# diffusions 0.27 from the taps under the rails
 N_BOTTOM = 0.40
 P_TOP = 3.00
 N_CENTRE = N_BOTTOM + WIDTH / 2
