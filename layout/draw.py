@@ -11,6 +11,10 @@ LAYERS = {
 }
 LABELS = {"met1": (68, 5), "met2": (69, 5)}
 
+# met3 for the driver's long rows
+LAYERS.update({"via2": (69, 44), "met3": (70, 20)})
+LABELS["met3"] = (70, 5)
+
 # device rules
 CONTACT_GAP = 0.36
 END_REGION = 0.52
