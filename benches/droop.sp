@@ -112,39 +112,39 @@ XPRECHARGE13 rbl13 0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=
 XPRECHARGE14 rbl14 0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPRECHARGE15 rbl15 0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* bitline wire of the column's other rows
-Cwbl0 wbl0 0 5f
-Cwblx0 wblx0 0 5f
-Cwbl1 wbl1 0 5f
-Cwblx1 wblx1 0 5f
-Cwbl2 wbl2 0 5f
-Cwblx2 wblx2 0 5f
-Cwbl3 wbl3 0 5f
-Cwblx3 wblx3 0 5f
-Cwbl4 wbl4 0 5f
-Cwblx4 wblx4 0 5f
-Cwbl5 wbl5 0 5f
-Cwblx5 wblx5 0 5f
-Cwbl6 wbl6 0 5f
-Cwblx6 wblx6 0 5f
-Cwbl7 wbl7 0 5f
-Cwblx7 wblx7 0 5f
-Cwbl8 wbl8 0 5f
-Cwblx8 wblx8 0 5f
-Cwbl9 wbl9 0 5f
-Cwblx9 wblx9 0 5f
-Cwbl10 wbl10 0 5f
-Cwblx10 wblx10 0 5f
-Cwbl11 wbl11 0 5f
-Cwblx11 wblx11 0 5f
-Cwbl12 wbl12 0 5f
-Cwblx12 wblx12 0 5f
-Cwbl13 wbl13 0 5f
-Cwblx13 wblx13 0 5f
-Cwbl14 wbl14 0 5f
-Cwblx14 wblx14 0 5f
-Cwbl15 wbl15 0 5f
-Cwblx15 wblx15 0 5f
+* bitline wire of the column's other rows, as in the slice (15 rows of the extracted rf_array)
+Cwbl0 wbl0 0 10.7f
+Cwblx0 wblx0 0 11.1f
+Cwbl1 wbl1 0 10.7f
+Cwblx1 wblx1 0 11.1f
+Cwbl2 wbl2 0 10.7f
+Cwblx2 wblx2 0 11.1f
+Cwbl3 wbl3 0 10.7f
+Cwblx3 wblx3 0 11.1f
+Cwbl4 wbl4 0 10.7f
+Cwblx4 wblx4 0 11.1f
+Cwbl5 wbl5 0 10.7f
+Cwblx5 wblx5 0 11.1f
+Cwbl6 wbl6 0 10.7f
+Cwblx6 wblx6 0 11.1f
+Cwbl7 wbl7 0 10.7f
+Cwblx7 wblx7 0 11.1f
+Cwbl8 wbl8 0 10.7f
+Cwblx8 wblx8 0 11.1f
+Cwbl9 wbl9 0 10.7f
+Cwblx9 wblx9 0 11.1f
+Cwbl10 wbl10 0 10.7f
+Cwblx10 wblx10 0 11.1f
+Cwbl11 wbl11 0 10.7f
+Cwblx11 wblx11 0 11.1f
+Cwbl12 wbl12 0 10.7f
+Cwblx12 wblx12 0 11.1f
+Cwbl13 wbl13 0 10.7f
+Cwblx13 wblx13 0 11.1f
+Cwbl14 wbl14 0 10.7f
+Cwblx14 wblx14 0 11.1f
+Cwbl15 wbl15 0 10.7f
+Cwblx15 wblx15 0 11.1f
 
 * start at 0x5555
 .ic v(xrow.q0)={vdd} v(xrow.qb0)={0}

@@ -404,7 +404,7 @@ def inverters(d):
 
     # outputs
     d.reach(enable, 1, ROWS[2])
-    d.lift("en", enable.node_x[1], ROWS[2], LONG[3])
+    d.lift("en", enable.node_x[1], ROWS[2], LONG[2])
     for index in (1, 3):
         d.reach(floating, index, ROWS[3])
     d.drop("float_row", buffer.node_x[2], ROWS[3], PAD_Y)
@@ -414,7 +414,7 @@ def inverters(d):
 def predriver(d):
     """P1's predriver: DP3 on both sides of DP1 in one p band diffusion, the NMOS stack under four of its gates."""
     gates = ["float_b_buf"] * 2 + ["en"] * 3 + ["float_b_buf"] * 2
-    p = d.fet("p", 0.35, gates, ["VDD", "PREDRIVE"] * 4, [0.875] * 2 + [0.5] * 3 + [0.875] * 2,
+    p = d.fet("p", 0.35, gates, ["VDD", "PREDRIVE"] * 4, [0.875] * 2 + [0.42] * 3 + [0.875] * 2,
               x0=d.start("p", "n"), lvt=True)
     x, g = p.node_x, p.gate_x
 
@@ -430,7 +430,7 @@ def predriver(d):
 
     d.drop("float_b_buf", x[0], ROWS[4], PAD_Y)
     d.drop("float_b_buf", x[6], ROWS[4], PAD_Y)
-    d.down("en", x[4], LONG[3], PAD_Y)
+    d.down("en", x[4], LONG[2], PAD_Y)
     for index in (1, 3, 5, 7):
         d.reach(p, index, ROWS[2])
     for index in (1, 3):
@@ -495,7 +495,7 @@ def gates(d):
     d.pad("float_row", [(kick, 1), (kick, 2)], x[2], ROWS[4], landing=False)
     d.li("float_row", x[2] - 0.085, ROWS[3] - 0.085, x[2] + 0.085, ROWS[4])
     d.mcon("float_row", x[2], ROWS[3])
-    d.lift("float_row", x[2], ROWS[3], LONG[2])
+    d.lift("float_row", x[2], ROWS[3], LONG[3])
     d.reach(kick, 2, ROWS[0])
     d.reach(kick, 1, ROWS[1])
     d.reach(kick, 3, ROWS[1])
@@ -571,7 +571,7 @@ def pull_down(d):
     d.pad("VSS", [(up, 0)], g[0], ROWS[0], landing=False)
     d.li("VSS", g[0] - 0.085, 0, g[0] + 0.085, ROWS[0])
     d.pad("en", [(up, 1), (up, 2)], x[2], ROWS[0])
-    d.down("en", x[2], LONG[3], ROWS[0])
+    d.down("en", x[2], LONG[2], ROWS[0])
     d.pad("p1_sense", [(up, 3), (up, 4)], x[4], ROWS[0])
     d.drop("p1_sense", x[4], ROWS[3], ROWS[0])
     for index in (1, 3, 5):
@@ -586,9 +586,9 @@ def header(d):
               x0=d.start("n"), lvt=True)
     x = n.node_x
     d.pad("en", [(n, 0), (n, 1)], x[1])
-    d.down("en", x[1], LONG[3], PAD_Y)
+    d.down("en", x[1], LONG[2], PAD_Y)
     d.pad("float_row", [(n, 2)], x[3])
-    d.down("float_row", x[3], LONG[2], PAD_Y)
+    d.down("float_row", x[3], LONG[3], PAD_Y)
     d.reach(n, 0, ROWS[1])
     d.reach(n, 2, ROWS[1])
     d.reach(n, 0, ROWS[3])

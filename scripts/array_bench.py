@@ -79,13 +79,14 @@ def deck():
     for bit in range(BITS):
         lines.append(f"Cq{bit} q{bit} 0 5f")
 
+    # The array is simulated only as extracted, where the flat netlist names row r's Q as xr_q.
     lines += ["", "* start data in every cell"]
     for row in range(ROWS):
         pairs = []
         for bit in range(BITS):
             one = stored(row, bit)
-            pairs.append(f"v(xarray.x{row}.q{bit})={{{'vdd' if one else '0'}}} "
-                         f"v(xarray.x{row}.qb{bit})={{{'0' if one else 'vdd'}}}")
+            pairs.append(f"v(xarray.x{row}_q{bit})={{{'vdd' if one else '0'}}} "
+                         f"v(xarray.x{row}_qb{bit})={{{'0' if one else 'vdd'}}}")
         for start in range(0, BITS, 4):
             lines.append(".ic " + " ".join(pairs[start:start + 4]))
 
@@ -100,7 +101,7 @@ def deck():
     for bit in range(BITS):
         lines.append(f".nodeset v(xread{bit}.latch)=0 v(xread{bit}.latchb)={{vdd}}")
 
-    cells = [f"v(xarray.x{row}.q{bit})" for row in range(ROWS) for bit in range(BITS)]
+    cells = [f"v(xarray.x{row}_q{bit})" for row in range(ROWS) for bit in range(BITS)]
     reads = [f"v(q{bit})" for bit in range(BITS)]
     lines += ["", f".save v(vdd) v(wwl{SELECTED}) v(rwl_en) " + " ".join(reads)]
     for start in range(0, len(cells), 8):
@@ -120,7 +121,7 @@ def deck():
         lines.append(f"let q{bit} = v(q{bit})")
     for row in range(ROWS):
         for bit in range(BITS):
-            lines.append(f"let c{row}_{bit} = v(xarray.x{row}.q{bit})")
+            lines.append(f"let c{row}_{bit} = v(xarray.x{row}_q{bit})")
     lines += ["set wr_singlescale", "set wr_vecnames"]
     names = ["vdd", "wwl", "rwl_en"] + [f"q{bit}" for bit in range(BITS)]
     names += [f"c{row}_{bit}" for row in range(ROWS) for bit in range(BITS)]

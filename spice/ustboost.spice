@@ -56,67 +56,69 @@ Xcolumn14 WBL14 WBLX14 RBL14 VDD VSS column_load
 Xcolumn15 WBL15 WBLX15 RBL15 VDD VSS column_load
 
 * wire estimates
-Cwwl_en WWL_EN VSS 8f $ 16 rows
+Cwwl_en WWL_EN VSS 12f $ 54.4 um down the array's 16 rows at 0.22 fF/um, the extracted array's bitline wire a um
 Cen_b EN_B VSS 2f $ select to driver
 Cfloat_b FLOAT_B VSS 2f $ select to driver
 Cheader_b HEADER_B VSS 2f $ select to driver
 Crwl_b RWL_B VSS 2f $ select to driver
-Cfloat FLOAT VSS 8f $ 16 rows
-Chdr_off HDR_OFF VSS 8f $ 16 rows
-Crwl_en RWL_EN VSS 21f $ 16 rows and 16 columns
+Cfloat FLOAT VSS 12f $ 54.4 um down the array's 16 rows at 0.22 fF/um, the extracted array's bitline wire a um
+Chdr_off HDR_OFF VSS 12f $ 54.4 um down the array's 16 rows at 0.22 fF/um, the extracted array's bitline wire a um
+Crwl_en RWL_EN VSS 25f $ 12 fF down the array's 16 rows as WWL_EN, and 13 fF along the 16 read columns
 Crwl_enb RWL_ENB VSS 13f $ 16 columns
-Chold HOLD VSS 21f $ 16 columns and 16 rows
+Chold HOLD VSS 25f $ 12 fF down the array's 16 rows as WWL_EN, and 13 fF along the 16 bitline drivers
 Cbl_en BL_EN VSS 13f $ 16 columns
 Cpre PRE VSS 13f $ 16 columns
 Cboost BOOST VSS 13f $ 16 columns
-Cwbl0 WBL0 VSS 5f
-Cwblx0 WBLX0 VSS 5f
-Crbl0 RBL0 VSS 5f
-Cwbl1 WBL1 VSS 5f
-Cwblx1 WBLX1 VSS 5f
-Crbl1 RBL1 VSS 5f
-Cwbl2 WBL2 VSS 5f
-Cwblx2 WBLX2 VSS 5f
-Crbl2 RBL2 VSS 5f
-Cwbl3 WBL3 VSS 5f
-Cwblx3 WBLX3 VSS 5f
-Crbl3 RBL3 VSS 5f
-Cwbl4 WBL4 VSS 5f
-Cwblx4 WBLX4 VSS 5f
-Crbl4 RBL4 VSS 5f
-Cwbl5 WBL5 VSS 5f
-Cwblx5 WBLX5 VSS 5f
-Crbl5 RBL5 VSS 5f
-Cwbl6 WBL6 VSS 5f
-Cwblx6 WBLX6 VSS 5f
-Crbl6 RBL6 VSS 5f
-Cwbl7 WBL7 VSS 5f
-Cwblx7 WBLX7 VSS 5f
-Crbl7 RBL7 VSS 5f
-Cwbl8 WBL8 VSS 5f
-Cwblx8 WBLX8 VSS 5f
-Crbl8 RBL8 VSS 5f
-Cwbl9 WBL9 VSS 5f
-Cwblx9 WBLX9 VSS 5f
-Crbl9 RBL9 VSS 5f
-Cwbl10 WBL10 VSS 5f
-Cwblx10 WBLX10 VSS 5f
-Crbl10 RBL10 VSS 5f
-Cwbl11 WBL11 VSS 5f
-Cwblx11 WBLX11 VSS 5f
-Crbl11 RBL11 VSS 5f
-Cwbl12 WBL12 VSS 5f
-Cwblx12 WBLX12 VSS 5f
-Crbl12 RBL12 VSS 5f
-Cwbl13 WBL13 VSS 5f
-Cwblx13 WBLX13 VSS 5f
-Crbl13 RBL13 VSS 5f
-Cwbl14 WBL14 VSS 5f
-Cwblx14 WBLX14 VSS 5f
-Crbl14 RBL14 VSS 5f
-Cwbl15 WBL15 VSS 5f
-Cwblx15 WBLX15 VSS 5f
-Crbl15 RBL15 VSS 5f
+* Bitline wire of the other 15 rows: the extracted rf_array's wire a row on the worst column (WBL 0.714,
+* WBLX 0.742, RBL 0.746 fF, signoff extract of rf_array) times 15.
+Cwbl0 WBL0 VSS 10.7f
+Cwblx0 WBLX0 VSS 11.1f
+Crbl0 RBL0 VSS 11.2f
+Cwbl1 WBL1 VSS 10.7f
+Cwblx1 WBLX1 VSS 11.1f
+Crbl1 RBL1 VSS 11.2f
+Cwbl2 WBL2 VSS 10.7f
+Cwblx2 WBLX2 VSS 11.1f
+Crbl2 RBL2 VSS 11.2f
+Cwbl3 WBL3 VSS 10.7f
+Cwblx3 WBLX3 VSS 11.1f
+Crbl3 RBL3 VSS 11.2f
+Cwbl4 WBL4 VSS 10.7f
+Cwblx4 WBLX4 VSS 11.1f
+Crbl4 RBL4 VSS 11.2f
+Cwbl5 WBL5 VSS 10.7f
+Cwblx5 WBLX5 VSS 11.1f
+Crbl5 RBL5 VSS 11.2f
+Cwbl6 WBL6 VSS 10.7f
+Cwblx6 WBLX6 VSS 11.1f
+Crbl6 RBL6 VSS 11.2f
+Cwbl7 WBL7 VSS 10.7f
+Cwblx7 WBLX7 VSS 11.1f
+Crbl7 RBL7 VSS 11.2f
+Cwbl8 WBL8 VSS 10.7f
+Cwblx8 WBLX8 VSS 11.1f
+Crbl8 RBL8 VSS 11.2f
+Cwbl9 WBL9 VSS 10.7f
+Cwblx9 WBLX9 VSS 11.1f
+Crbl9 RBL9 VSS 11.2f
+Cwbl10 WBL10 VSS 10.7f
+Cwblx10 WBLX10 VSS 11.1f
+Crbl10 RBL10 VSS 11.2f
+Cwbl11 WBL11 VSS 10.7f
+Cwblx11 WBLX11 VSS 11.1f
+Crbl11 RBL11 VSS 11.2f
+Cwbl12 WBL12 VSS 10.7f
+Cwblx12 WBLX12 VSS 11.1f
+Crbl12 RBL12 VSS 11.2f
+Cwbl13 WBL13 VSS 10.7f
+Cwblx13 WBLX13 VSS 11.1f
+Crbl13 RBL13 VSS 11.2f
+Cwbl14 WBL14 VSS 10.7f
+Cwblx14 WBLX14 VSS 11.1f
+Crbl14 RBL14 VSS 11.2f
+Cwbl15 WBL15 VSS 10.7f
+Cwblx15 WBLX15 VSS 11.1f
+Crbl15 RBL15 VSS 11.2f
 .ends ustboost_write
 
 .subckt ustboost CLK WE RE SEL BOOST_EN SIC_EN T1_0 T1_1 T2_0 T2_1 T2_2

@@ -12,7 +12,7 @@ XFBP float_b_buf float_row VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=
 XFBN float_b_buf float_row VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=1.04 as=1.04 pd=5.04 ps=5.04 $ float_b_buf's fall frees the predriver to lift P1's gate
 
 * P1 predriver
-XDP1 PREDRIVE en VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.78 as=0.78 pd=4.04 ps=4.04 $ turns P1 off first when the row enable falls; wider lifts P1's gate so fast that it couples WWL past 1.90 V before N1 takes it
+XDP1 PREDRIVE en VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.6552 as=0.6552 pd=3.56 ps=3.56 $ turns P1 off first when the row enable falls; wider lifts P1's gate so fast that it couples WWL past 1.90 V before N1 takes it
 XDP3 PREDRIVE float_b_buf VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 ad=1.82 as=1.82 pd=8.04 ps=8.04 $ lifts P1's gate through the transmission gate early in the float
 XDN2 PREDRIVE en drive_n VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=1.04 as=0.55 pd=5.04 ps=2.55
 XDN1 drive_n float_b_buf VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.55 as=1.04 pd=2.55 ps=5.04
