@@ -269,3 +269,81 @@ recorded run, and the figures name the run that gave them.
      - No change. The extracted row droops less than the schematic because of its larger WWL
        capacitance.
      - Row ``droop`` (11.6% on the extracted row at ff_hot, 1.50 V, CI run of commit 85a5ce9).
+
+Review of the drawn slice, its model and its controller
+-------------------------------------------------------
+
+The slice with its drawn and extracted row, its model and its controller was read again as a
+whole: the driver and the row's layout with one extracted ``boost`` run at fs_cold and 1.80 V,
+the model's equations and code, the controller with its flow and co-simulation, and a fresh
+clone run as a new user runs it. Findings 27 to 34 concern the model and the controller and are
+the next piece of work. Findings 35 to 39 concern the driver, the layout and the first command,
+and are closed by the tests and runs named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - The model's boost reduces to the charge of the ideal source in the run of the very write
+       it is compared with, so its agreement with the transistors shows nothing about its
+       equation.
+     - blocking
+     - Next piece of work: parts from separable block runs (the row's capacitance with its
+       bitlines held low, one column's flip and hold charge, P1's release on a fixed load), the
+       16-bit word composed by the equation.
+     - Not yet run.
+   * - 28
+     - Fixture constants of the model (the BL_EN launch threshold and resistor) were chosen by
+       the overshoot error they gave.
+     - serious
+     - Next piece of work: each constant from a block run of the slice's own timing at the
+       corner, fixed before any comparison and listed with its source.
+     - Not yet run.
+   * - 29
+     - Each Vmin below 1.20 V is extrapolated from 1.20 V, where the model's own row run at the
+       printed Vmin does not complete.
+     - serious
+     - Next piece of work: block runs on a supply grid that brackets each Vmin, down to where
+       the slice no longer writes in its cycle. Supplies under 1.20 V are outside the specified
+       range.
+     - Not yet run.
+   * - 30
+     - The write criterion is a DC trip level under a held VVDD, and 48 cells leave the 5-sigma
+       point uncertain by tens of millivolts.
+     - serious
+     - Next piece of work: a dynamic criterion within T2 under the row's own VVDD, and sigma
+       with its 95% interval.
+     - Not yet run.
+   * - 31
+     - The controller's slow-corner figure comes from an input port with an optimistic input
+       delay, and the mode and code register's enable loops miss at 1.20 V.
+     - serious
+     - Next piece of work: input delays from the core's real launch time, inputs registered,
+       no loop through a hold mux, the 45% reserve or a 1.82 derate kept.
+     - Not yet run. Row ``logic_setup_slack`` stays in ``signoff/pending``.
+   * - 32
+     - The hold repair inserts about 100 buffers from the fast corner's earliest arrivals
+       against the slow corner's clock tree, and costs the read paths their setup.
+     - serious
+     - Next piece of work: each corner's own earliest arrivals in the repair.
+     - Not yet run.
+   * - 33
+     - The slice-pin hold taken by the flow and the testbench (0.25 ns) is below a hold known
+       to fail (0.31 ns at sf_hot and 1.20 V).
+     - serious
+     - Next piece of work: the hold swept at sf_hot, ff_hot and the fast, cold crossing, and the
+       flow's minimum output delay set from the worst plus a clock-skew allowance.
+     - Not yet run.
+   * - 34
+     - The co-simulation carries constant delays copied into its code and samples Q exactly at
+       the edge.
+     - moderate
+     - Next piece of work: delays read from the flow's timing output for each pin group and
+       corner, and Q sampled at the edge less the controller's own setup.
+     - Not yet run.

@@ -107,8 +107,7 @@ def deck():
     for start in range(0, len(cells), 8):
         lines.append("+ " + " ".join(cells[start:start + 8]))
     lines += [
-        ".option trtol=1",
-        ".tran 20p {t_end}",
+                ".tran 20p {t_end}",
         "",
         ".control",
         "set num_threads=1",

@@ -14,6 +14,12 @@ its coupling through the cell's pass device lifts the floating WWL. After T2 the
 restore, the cells regenerate, and both bitlines return low. Boost mode is allowed up to 1.50 V
 and collapse-only mode above it.
 
+To set up and run the IP on a fresh clone, run `make deps` (the Python packages it imports) and
+then `make sim`, which draws the core and the array and simulates one boosted write at tt and
+1.20 V into `build/sim.png`. `make check` runs the measurement tests and the sign-off of every
+configuration, and CI runs it through `.ci/run`. You need the sign-off command `signoff` on your
+PATH, and only its last line SIGNOFF PASS is signed off.
+
 ```
  CLK WE RE     BOOST_EN SIC_EN        T1[1:0]              T2[2:0]
    |              |                      |                    |
@@ -316,8 +322,11 @@ imports (numpy, matplotlib, pytest, gdstk) with pip.
 
 | Command | What it does |
 |---|---|
-| `make layout` | Draws the core with `layout/boost_row.py` into `build/gds/boost_row.gds` and renders `doc/boost_row_layout.png` with KLayout. |
-| `make sim` | One boosted write of 0xAAAA over 0x5555 at the typical corner and 1.20 V. It prints the bench figures and writes `build/sim.png` with WWL, P1's gate, bit 0's bitlines and cell nodes, and VVDD. |
+| `make deps` | Installs the Python packages that the project imports. |
+| `make gds` | Draws the row with `layout/boost_row.py` into `build/gds/boost_row.gds` and the 16-row array with `layout/rf_array.py` into `build/gds/rf_array.gds`. |
+| `make layout` | `make gds`, then renders `doc/boost_row_layout.png` with KLayout. |
+| `make sim` | `make gds`, then one boosted write of 0xAAAA over 0x5555 at the typical corner and 1.20 V. It prints the bench figures and writes `build/sim.png` with WWL, P1's gate, bit 0's bitlines and cell nodes, and VVDD. |
+| `make test` | The measurement tests alone. |
 | `make check` | The measurement tests, then the layout, then `signoff run` on every configuration in `signoff/`, then the pending list. This is the test command that CI runs (`.ci/run`). |
 | `make latch` | Setup and hold, outside CI: 24 single writes at ss_cold, tt and ff_hot whose inputs turn over near the clock edge, printed as a table. |
 | `make codes` | The code range, outside CI: two back-to-back writes of opposite data and a read at ss_cold at the ten longest code pairs, with the time left to the next edge, and the same cycles in collapse-only mode at sf_hot with T1 = 0 and T2 = 0. |
