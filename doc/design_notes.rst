@@ -504,3 +504,34 @@ enable rose pushed the gate to 2.02 V at fs_cold and 1.80 V (``boost``, schemati
 1 um pull-down took it. The en device now sits at the rail, the pull-down is 2 um, and the gate
 peaks at 1.858 V. Every gate node of the driver is written by ``boost`` and held to 1.90 V by the
 own row ``gate_peak``. The predriver's own peak, 1.876 V at the same point, is the nearest.
+
+Predriver lifted by the row enable's wire
+-----------------------------------------
+
+On the first extraction of the row drawn on the pitch, the predriver peaked at 1.900 V at fs_cold
+and 1.80 V (``boost``, extracted), 24 mV above the schematic. The row enable ran on a met3 row
+beside PREDRIVE's for 14.5 um with 1.94 fF between them, so its rise at the start of a write
+lifted the predriver before the NMOS stack took it. A gentler enable (a 1.5 um pull-up in place
+of 2.5 um) brought the peak to 1.876 V but delayed P1 by 0.2 ns and cut the overshoot at ss_cold
+and 1.20 V from 13.1% to 10.4%, so the enable now runs on the met3 row below and the float
+row takes its place beside PREDRIVE. The peak is then 1.874 V with the enable's full strength.
+
+Array bench time-out
+--------------------
+
+The array bench on the extracted ``rf_array`` did not finish in 10 minutes at ss_cold. The deck
+expands to about a million lines, and ngspice spent 450 s in its subcircuit and parameter
+expansion, 81 s in the operating point and 165 s in the transient (745 s in all with the
+default truncation limit). The bench now keeps ngspice's default truncation limit, and its
+time-out is 20 minutes.
+
+Array supply read as a parameter
+--------------------------------
+
+The first array run read 0 on every bit of the written row at ss_cold, although the cells had
+flipped, because RWL of the selected row never rose. A three-device deck found the cause: on an
+instance line of more than about 100 nodes, ngspice 45 takes a node named like a parameter (here
+``vdd``, the supply parameter) as that parameter's value, so the array's VDD port was not the
+bench's supply node. The row's own benches have fewer than 60 nodes on a line and are not
+affected. The array bench now passes VDD to the array through a 0 V source on a node of its own
+(``vdd_array``).

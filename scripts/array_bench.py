@@ -61,11 +61,13 @@ def deck():
         lines.append(f"Xselect{row} hold {select} wwl_en float hdr_off rwl_en en_b{row} float_b{row} header_b{row} "
                      f"rwl_b{row} vdd 0 row_select")
 
-    lines += ["", "* array"]
+    # ngspice 45 reads a node named like a parameter as the parameter's value on an instance line of more than
+    # about 100 nodes, which left the array's supply at 0 V, so the array takes VDD through a node of its own.
+    lines += ["", "* array", "Varray vdd_array vdd 0"]
     ports = [f"{name}{row}" for name in ("en_b", "float_b", "header_b", "rwl_b") for row in range(ROWS)]
     ports += [f"{name}{bit}" for name in ("wbl", "wblx", "rbl") for bit in range(BITS)]
     ports += [f"{name}{row}" for name in ("wwl", "rwl", "vvdd") for row in range(ROWS)]
-    ports += ["vdd", "0"]
+    ports += ["vdd_array", "0"]
     for start in range(0, len(ports), 16):
         lines.append(("Xarray " if start == 0 else "+ ") + " ".join(ports[start:start + 16]))
     lines.append("+ rf_array")
