@@ -535,3 +535,12 @@ instance line of more than about 100 nodes, ngspice 45 takes a node named like a
 bench's supply node. The row's own benches have fewer than 60 nodes on a line and are not
 affected. The array bench now passes VDD to the array through a 0 V source on a node of its own
 (``vdd_array``).
+
+Array read cut short at ss_cold
+-------------------------------
+
+With RWL_EN high for 2 ns, the array bench read 0 on every bit at ss_cold. The selected RWL and
+the read bitline with 15 rows of extracted wire take longer than that at 1.20 V, and the bench's
+RWL_EN buffer itself rises and falls about 0.9 ns late there. RWL_EN is now high for 4.5 ns, about
+the slice's CLK high phase, and the run ends 2 ns after it falls. The ss_cold read then gives
+0x5555 before RWL_EN falls.

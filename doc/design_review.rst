@@ -347,3 +347,49 @@ and are closed by the tests and runs named.
      - Next piece of work: delays read from the flow's timing output for each pin group and
        corner, and Q sampled at the edge less the controller's own setup.
      - Not yet run.
+   * - 35
+     - P1 and N1 conducted together for about 0.2 ns at every restore in collapse-only and off
+       modes, and at fs_cold and 1.80 V the header came back while WWL was still at VDD.
+     - serious
+     - N1's gate rises only through XBP2, whose gate is P1's gate sensed by an inverter, so N1
+       turns on once P1's gate is high. The predriver is pulled up by en in every mode, and the
+       header's pull-down passes through XRN2 on N1's gate, so VVDD recovers after WWL is low.
+     - ``boost`` prints ``p1_n1_overlap_ns`` for each write (0 ns at fs_cold, ss_cold, ff_hot and
+       tt at 1.80 V and at ss_cold and tt at 1.20 V on the extracted row, ``signoff sim`` on
+       commit cbac22f), and row ``wwl_peak`` holds peak_v at 1.80 V (1.833 V at fs_cold, the
+       same runs). Measurement tests in ``tests/test_driver_figures.py``.
+   * - 36
+     - N1's gate reached 2.02 V at fs_cold and 1.80 V at the start of every write (schematic),
+       above the 1.90 V oxide limit, from the channel charge of the en device next to it.
+     - serious
+     - The en device of N1's gate pull-up sits at the rail and its pull-down is 2 um. On the
+       drawn row the row enable's met3 wire lifted the predriver to 1.900 V, so the enable runs
+       away from PREDRIVE's wire.
+     - Own row ``gate_peak`` (at most 1.90 V at every corner at 1.20, 1.50 and 1.80 V). The
+       planted fault ``n1_pullup_order`` puts the stack back in its old order and lifts N1's gate
+       to 1.963 V at fs_cold and 1.80 V (schematic); the row catches it.
+   * - 37
+     - The driver was 15.65 um tall against the cell's 6.38 um, so the row did not tile, and the
+       cell (22.87 um2) was larger than the kit's flip-flop.
+     - serious
+     - The cell is redrawn at 3.475 x 3.40 um (11.8 um2) under the same logic rules, with
+       symmetric pass devices and Q and QB wire within 6%. The driver is drawn on the 3.40 um
+       pitch (50.48 um wide, wider than the 28 um aimed at), and ``layout/rf_array.py`` stacks
+       16 rows mirrored in pairs.
+     - ``signoff/rf_array.toml``: DRC, LVS and row ``array_write`` on the extracted array at
+       ss_cold and sf_hot. The README gives the areas and the area a bit against the kit's
+       flip-flop and latch.
+   * - 38
+     - The slice hung 5 fF on each bitline for the other 15 rows, a third of their drawn wire.
+     - serious
+     - Each bitline carries the extracted array's wire a row times 15 (10.7, 11.1 and 11.2 fF on
+       WBL, WBLX and RBL), and the row controls the wire of the array's 54.4 um height, each
+       estimate with its source beside it.
+     - Row ``array_wbl_wire`` prints the wire a row. ``rw``, ``modes`` and ``boost`` run with
+       the new loads in CI.
+   * - 39
+     - ``make sim`` stopped on a fresh clone because the GDS was not there.
+     - serious
+     - ``make sim`` draws the row and the array first (``make gds``), and ``.ci/run`` runs
+       ``make sim`` on its clean checkout before ``make check``.
+     - ``.ci/run``.
