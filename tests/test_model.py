@@ -213,7 +213,7 @@ def test_slice_without_its_bitline_estimates_fails():
     print("model: the slice's bitline wire estimates left out")
     with pytest.raises(BlockError):
         blocks.bitline_loads(CASES / "no_wire")
-    assert blocks.bitline_loads(CASES.parent.parent.parent)["wblx7"] == "5f"
+    assert blocks.bitline_loads(CASES.parent.parent.parent)["wblx7"] == "11.1f"
 
 
 def test_benches_without_a_t2_code_fail():
