@@ -313,8 +313,9 @@ clock slowed, until this is closed.
 Results
 -------
 
-The table comes from ``.ci/run`` on a clean clone of commit c6faae5 (``make check``, so
-``signoff run`` on both configurations). Each row is judged at every corner (tt, ss_cold, ff_hot,
+The table comes from ``.ci/run`` on a clean clone of commit 0ceaa73 (``make sim`` and ``make
+check``, so ``signoff run`` on the three configurations), with the row drawn on the 3.40 um pitch
+and the other rows' wire taken from the extracted array. Each row is judged at every corner (tt, ss_cold, ff_hot,
 fs_cold, sf_hot) unless it names fewer, and the worst value is given with the point where it
 occurs. Boost mode is used up to 1.50 V and collapse-only mode above it.
 
@@ -333,17 +334,17 @@ occurs. Boost mode is used up to 1.50 V and collapse-only mode above it.
      - extracted
    * - WWL overshoot, boost mode, worst pattern
      - at least 8% of VDD
-     - 16.48%
-     - ss_cold, 1.20 V
+     - 11.98%
+     - fs_cold, 1.20 V
      - extracted
    * - Peak WWL
      - at most 1.90 V
-     - 1.834 V
-     - fs_cold, 1.80 V
+     - 1.838 V
+     - ss_cold, 1.80 V
      - extracted
    * - Overshoot lost over 10 ns
      - under 30%
-     - 11.6%
+     - 9.2%
      - ff_hot, 1.50 V
      - extracted
    * - Bits not written in 40 mismatch samples
@@ -353,27 +354,27 @@ occurs. Boost mode is used up to 1.50 V and collapse-only mode above it.
      - extracted
    * - Write time, edge to cell nodes at 90% with WWL low
      - at most 6 ns
-     - 5.15 ns
+     - 5.71 ns
      - ss_cold, 1.20 V
      - extracted
    * - Energy of a 16-bit write
      - at most 6 pJ
-     - 5.27 pJ
+     - 5.64 pJ
      - tt, 1.50 V
      - extracted
    * - Model against transistors on overshoot
      - within 1.5% of VDD
-     - 1.00% of VDD
-     - fs_cold, 1.50 V
+     - 3.52% of VDD (not met)
+     - ff_hot, 1.50 V
      - model and extracted
    * - Write Vmin gain of boost against mode off (printed)
      - at least 50 mV
-     - 232 mV
-     - ss_cold, 1.20 V
+     - 220 mV
+     - sf_hot, 1.20 V
      - model
    * - Write Vmin of a 4 KB array, boost mode (printed)
      - at most 1.15 V
-     - 1.026 V
+     - 1.074 V
      - fs_cold, 1.20 V
      - model
    * - Read bits lost before the next read
@@ -413,11 +414,21 @@ occurs. Boost mode is used up to 1.50 V and collapse-only mode above it.
      - flow
    * - Overshoot of ``boost_row`` alone
      - at least 8% of VDD
-     - 15.40%
+     - 11.41%
      - fs_cold, 1.20 V
      - extracted
+   * - Highest voltage on a gate node of the driver
+     - at most 1.90 V
+     - 1.874 V
+     - fs_cold, 1.80 V
+     - extracted
+   * - Array write: read-back errors and bits disturbed in the other 15 rows
+     - 0 bits
+     - 0 bits
+     - ss_cold, sf_hot
+     - extracted array
 
-The setup row of the controller is the one row not met (see the controller above). ``boost_row``
+The setup row of the controller and the model's agreement with the transistors on the new row are the rows not met (see the controller above, and the README). ``boost_row``
 passes its own checks in the same run: zero DRC errors in the KLayout deck and in Magic's full
 rules, and an LVS match. Four planted faults are caught there: a gate contact left out of the
 layout (LVS), the kick device's gate on the tie gate's output (droop, 99.9%), the WBLX strong
@@ -549,7 +560,7 @@ controls.
    * - sf_hot
      - 1.80 V
      - 2.6 uA
-     - 57.4 uAUP
+     - 57.4 uA
 
 Area
 ----
@@ -560,24 +571,33 @@ Area
    * - Part
      - Size
      - Area
-   * - ``boost_row`` (drawn)
-     - 100.41 x 15.65 um
-     - 1,571.4 um2
    * - ``bitcell``
-     - 3.585 x 6.38 um
-     - 22.87 um2
+     - 3.475 x 3.40 um
+     - 11.8 um2
    * - ``wwl_driver`` with header and RWL buffer
-     - 43.05 x 15.65 um
-     - 673.7 um2
+     - 50.48 x 3.40 um
+     - 171.6 um2
+   * - ``boost_row`` (drawn)
+     - 106.08 x 3.40 um
+     - 360.7 um2
+   * - ``rf_array``, 16 rows (drawn)
+     - 107.43 x 54.40 um
+     - 5,844 um2, 22.8 um2 a bit
    * - ``ustboost_ctrl`` (routed, ``sky130_fd_sc_hd``)
      - 313 cells
      - 2,890 um2 of cells in a 6,624 um2 die
 
-The other blocks of the slice are not drawn, so their area is not given.
+The array takes 22.8 um2 a bit, against 20.0 um2 for the kit's flip-flop ``sky130_fd_sc_hd__dfxtp_1``
+and 15.0 um2 for its latch ``sky130_fd_sc_hd__dlxtp_1``, because the row drivers take 47% of it. The
+other blocks of the slice are not drawn, so their area is not given.
 
 .. figure:: boost_row_layout.png
 
    ``boost_row``: the row driver with its header at the left and 16 cells (``make layout``).
+
+.. figure:: rf_array_layout.png
+
+   ``rf_array``: 16 rows mirrored in pairs (``make layout``).
 
 What was not run
 ----------------

@@ -48,57 +48,67 @@ PATH, and only its last line SIGNOFF PASS is signed off.
 
 ## Results
 
-The table comes from `.ci/run` (which runs `make check`, and so `signoff run` on both
-configurations with `-j 8`) on a clean clone of commit c6faae5 with an empty HOME. Every bench of
-the slice simulates the drawn row `boost_row` as Magic extracted it (capacitance only, from
-`build/gds/boost_row.gds`), and the other blocks as schematics with their wire estimates, so the
-figures below are of the extracted row in the schematic slice. The sign-off's own table labels
-the slice's rows "on the schematic", which is its word for a configuration of kind models; each
-run's `cells.spice` holds the extracted row. Each row is judged at every locked corner (tt,
-ss_cold, ff_hot, fs_cold, sf_hot) unless it names fewer, and the worst value is given with the
-point where it occurs. The slice's configuration ends SIGNOFF OPEN: the one failing row and the
-one failing fault stand in `signoff/pending`. `boost_row` ends SIGNOFF PASS.
+The table comes from `.ci/run` (which runs `make sim` and then `make check`, and so `signoff run`
+on the three configurations) on a clean clone of commit 0ceaa73 with an empty HOME, on 6 of the
+machine's 8 cores (`taskset -c 2-7`). Every bench of the slice simulates the drawn row `boost_row`
+as Magic extracted it (capacitance only), and the other blocks as schematics with their wire
+estimates, which for the bitlines and row controls come from the extracted array. The sign-off's
+own table labels the slice's rows "on the schematic", which is its word for a configuration of
+kind models. Each row is judged at every locked corner (tt, ss_cold, ff_hot, fs_cold, sf_hot)
+unless it names fewer, and the worst value is given with the point where it occurs, beside the
+worst of the CI run of commit c6faae5 on the previous row (15.65 um tall, 5 fF of other rows'
+wire on each bitline). `boost_row` and `rf_array` end SIGNOFF PASS. In that run the slice ended
+SIGNOFF FAIL on `model_overshoot`, which now stands in `signoff/pending` with `logic_setup_slack`
+and the listed miss `tie_on_late`, so the same checks end SIGNOFF OPEN.
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| function_tt: checkerboard, all-ones and all-zeros written and read back | 0 bits | 0 bits | tt, 1.50 V |
-| boost_tt: WWL overshoot while the boost acts, boost mode | at least 8% of VDD | 18.69% | tt, 1.20 V |
-| patterns: the three patterns at 1.20 V (boost), 1.51 and 1.80 V (collapse-only) | 0 bits | 0 bits | every corner and supply |
-| wwl_overshoot: WWL overshoot, boost mode, worst pattern | at least 8% of VDD | 16.48% | ss_cold, 1.20 V |
-| wwl_peak: peak WWL at 1.50 V (boost) and 1.80 V (collapse-only) | at most 1.90 V | 1.834 V | fs_cold, 1.80 V |
-| droop: overshoot lost over 10 ns | under 30% | 11.6% | ff_hot, 1.50 V |
-| mismatch_write: bits not written in 40 samples | 0 bits | 0 bits | ss_cold, 1.20 V |
-| write_time: clock edge to both cell nodes at 90% with WWL low | at most 6 ns | 5.15 ns | ss_cold, 1.20 V |
-| write_energy: energy from VDD for one 16-bit write | at most 6 pJ | 5.27 pJ | tt, 1.50 V |
-| read_hold (own row): bits of Q lost before the next read | 0 bits | 0 bits | every corner and supply |
-| input_hold (own row): bits lost with inputs turning over 0.5 ns after the edge at their sources | 0 bits | 0 bits | every corner, 1.20 V |
-| mode_off (own row): read-back errors in mode off | 0 bits | 0 bits | every corner, 1.80 V |
-| mode_reserved (own row): read-back errors with BOOST_EN alone | 0 bits | 0 bits | every corner, 1.80 V |
-| mode_off_low_supply (own row, printed): read-back errors in mode off | 0 bits | 0 bits | every corner, 1.20 V |
-| unselected_hold (own row): bits of an unselected row disturbed by a write on its columns | 0 bits | 0 bits | ss_cold, ff_hot, sf_hot |
-| core_overshoot (`boost_row` alone): WWL overshoot, boost mode | at least 8% of VDD | 15.40% | fs_cold, 1.20 V |
-| core_area (printed) | | 1,571.4 um2 | |
-| model_overshoot: model against transistors on overshoot, 1.20 and 1.50 V | within 1.5% of VDD | 1.00% | fs_cold, 1.50 V |
-| vmin_gain (printed): model's write Vmin of boost against mode off | at least 50 mV | 232 mV | ss_cold, 1.20 V |
-| vmin_4kb (printed): model's write Vmin of a 4 KB array, boost mode | at most 1.15 V | 1.026 V | fs_cold, 1.20 V |
-| cosim_function (own row): read-back errors with the controller's RTL through d_cosim | 0 bits | 0 bits | every corner, 1.20 V |
-| logic_bench, logic_unknown: controller testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus |
-| logic_hold_slack, logic_route: routed controller | at least 0 ns, 0 | 0.16 ns, 0 | slow and fast Liberty |
-| logic_setup_slack: routed controller, with the 45% reserve at the slow corner | at least 0 ns | -0.61 ns, not met | `ss_n40C_1v28` |
+| Row | Limit | Worst | Where | Previous row |
+|---|---|---|---|---|
+| function_tt: checkerboard, all-ones and all-zeros written and read back | 0 bits | 0 bits | tt, 1.50 V | 0 bits |
+| boost_tt: WWL overshoot while the boost acts, boost mode | at least 8% of VDD | 14.40% | tt, 1.20 V | 18.69% |
+| patterns: the three patterns at 1.20 V (boost), 1.51 and 1.80 V (collapse-only) | 0 bits | 0 bits | every corner and supply | 0 bits |
+| wwl_overshoot: WWL overshoot, boost mode, worst pattern | at least 8% of VDD | 11.98% | fs_cold, 1.20 V | 16.48% (ss_cold) |
+| wwl_peak: peak WWL at 1.50 V (boost) and 1.80 V (collapse-only) | at most 1.90 V | 1.838 V | ss_cold, 1.80 V | 1.834 V (fs_cold) |
+| droop: overshoot lost over 10 ns | under 30% | 9.2% | ff_hot, 1.50 V | 11.6% |
+| mismatch_write: bits not written in 40 samples | 0 bits | 0 bits | ss_cold, 1.20 V | 0 bits |
+| write_time: clock edge to both cell nodes at 90% with WWL low | at most 6 ns | 5.71 ns | ss_cold, 1.20 V | 5.15 ns |
+| write_energy: energy from VDD for one 16-bit write | at most 6 pJ | 5.64 pJ | tt, 1.50 V | 5.27 pJ |
+| gate_peak (own row): highest voltage on any gate node of the driver | at most 1.90 V | 1.874 V | fs_cold, 1.80 V | not run (N1's gate 1.984 V) |
+| read_hold (own row): bits of Q lost before the next read | 0 bits | 0 bits | every corner and supply | 0 bits |
+| input_hold (own row): bits lost with inputs turning over 0.5 ns after the edge at their sources | 0 bits | 0 bits | every corner, 1.20 V | 0 bits |
+| mode_off (own row): read-back errors in mode off | 0 bits | 0 bits | every corner, 1.80 V | 0 bits |
+| mode_reserved (own row): read-back errors with BOOST_EN alone | 0 bits | 0 bits | every corner, 1.80 V | 0 bits |
+| mode_off_low_supply (own row, printed): read-back errors in mode off | 0 bits | 0 bits | every corner, 1.20 V | 0 bits |
+| unselected_hold (own row): bits of an unselected row disturbed by a write on its columns | 0 bits | 0 bits | ss_cold, ff_hot, sf_hot | 0 bits |
+| core_overshoot (`boost_row` alone): WWL overshoot, boost mode | at least 8% of VDD | 11.41% | fs_cold, 1.20 V | 15.40% |
+| array_write (`rf_array`): read-back errors plus bits disturbed in the other 15 rows | 0 bits | 0 bits | ss_cold, sf_hot | not built |
+| array_wbl_wire (`rf_array`, printed): WBL wire a row, worst column | | 0.714 fF | ss_cold | not built |
+| core_area, array_area (printed): bounding boxes | | 432.3 and 5,899 um2 | | 1,571.4 um2 (row) |
+| model_overshoot: model against transistors on overshoot, 1.20 and 1.50 V | within 1.5% of VDD | 3.52%, not met | ff_hot, 1.50 V | 1.00% (fs_cold) |
+| vmin_gain (printed): model's write Vmin of boost against mode off | at least 50 mV | 220 mV | sf_hot, 1.20 V | 232 mV (ss_cold) |
+| vmin_4kb (printed): model's write Vmin of a 4 KB array, boost mode | at most 1.15 V | 1.074 V | fs_cold, 1.20 V | 1.026 V |
+| cosim_function (own row): read-back errors with the controller's RTL through d_cosim | 0 bits | 0 bits | every corner, 1.20 V | 0 bits |
+| logic_bench, logic_unknown: controller testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | 0, 0 |
+| logic_hold_slack, logic_route: routed controller | at least 0 ns, 0 | 0.16 ns, 0 | slow and fast Liberty | 0.16 ns, 0 |
+| logic_setup_slack: routed controller, with the 45% reserve at the slow corner | at least 0 ns | -0.61 ns, not met | `ss_n40C_1v28` | -0.61 ns |
 
-`boost_row` also passes its own checks in that run: zero DRC errors in the KLayout deck and in
-Magic's full rules, an LVS match, and its planted layout fault (a pass device's gate contact left
-out) caught by LVS. Of the three planted circuit faults in the slice's configuration, the kick
-device's gate wired to the tie gate's output is caught by the droop row (99.9% at ff_hot), and the
-tie device's gate wired to the delayed float is not (see the design notes); it stands in
-`signoff/pending` as a listed miss. The third takes the gate of the WBLX strong pull-up in
-`wbl_driver` from the WBL half's strong gate, and the row write_energy catches it in that run. The
-planted logic fault (the row decode off by one) is caught by logic_bench. On a patched copy, outside CI, `signoff sim` of `rw` at tt and 1.50 V gave 19.25 pJ a
-write against the limit of 6 pJ, with no read error, and `model` at tt and 1.20 V gave a model
-overshoot of 16.84% against 18.65% without the fault (the transistor write 16.89% against 18.63%),
-on an earlier state of the model, before its BL_EN fixture and Vmin search were last changed.
+The restore is break before make in every mode: `boost` prints `p1_n1_overlap_ns`, the time that
+P1's gate is below 50% of VDD while N1's is above, and it is 0 ns at all 15 points of that run
+(about 0.2 ns a write at fs_cold and 1.80 V on the previous driver's schematic). The model's
+fixtures and row runs were set on the previous row, and the model is to be rebuilt from
+separable block runs (design review, findings 27 to 30), so `model_overshoot` is not met on the
+new row.
 
-The same run prints figures that no row holds. The skew from P1's gate at 90% to the first data
+`boost_row` and `rf_array` also pass their own checks in that run: zero DRC errors in the KLayout
+deck and in Magic's full rules and an LVS match for each, and the row's planted layout fault (a
+pass device's gate contact left out) caught by LVS. Of the four planted circuit faults in the
+slice's configuration, the kick device's gate wired to the tie gate's output is caught by the
+droop row, the N1 pull-up stack in its old order (`n1_pullup_order`) by gate_peak (1.953 V at
+fs_cold and 1.80 V), and the WBLX strong pull-up's gate taken from the WBL half by write_energy.
+The tie device's gate wired to the delayed float is not caught (see the design notes) and stands
+in `signoff/pending` as a listed miss. The planted logic fault (the row decode off by one) is
+caught by logic_bench.
+
+The CI run of commit c6faae5, on the previous row, printed figures that no row holds. The skew from P1's gate at 90% to the first data
 bitline at 10% is 0.116 ns (ff_hot, 1.50 V) to 0.248 ns over the ten boost points. The restore
 glitch above the plateau is 0.7 to 4.9% of VDD. The worst split of a cell at restore over the 40
 mismatch samples is 60.3% of VDD. An unselected row sees a WWL bump of at most 0.67% of VDD
@@ -290,35 +300,35 @@ transistors' 17.76% at 1.20 V (0.38% of VDD) and 18.22% against 18.88% at 1.50 V
 
 ## Run time
 
-The table comes from the timed `.ci/run` on a clean clone of commit c6faae5 with a copy of
-`shared/` beside it, an empty HOME and 8 cores, with ngspice on one thread a run and eight runs at
-a time. A run's minutes are from the first to the last file written in its run folder under
-`build/signoff/ustboost/spec` (`scripts/run_table.py` reads only the plain decks' ngspice logs, and
-stops at the first command bench, so it was not used for this table). Iterations and instance
-counts of the plain decks are those of the earlier table on commit adb16a8, whose circuits are
-unchanged.
+The table comes from the timed `.ci/run` on a clean clone of commit 0ceaa73 with a copy of
+`shared/` beside it and an empty HOME, run with `taskset -c 2-7` (6 cores, so `-j 6`) while a
+second clone ran on the other two cores, with ngspice on one thread a run. A run's minutes are
+from the first to the last file written in its run folder under `build/signoff/*/spec`.
 
-| Bench | Runs | Minutes a run under `-j 8` (mean, longest) | Core-minutes |
+| Bench | Runs | Minutes a run (mean, longest) | Core-minutes |
 |---|---|---|---|
-| `rw` | 16 | 1.2, 1.8 | 20 |
-| `boost` | 15 | 1.1, 1.4 | 17 |
-| `model` | 10 | 1.4, 1.9 | 14 |
-| `mc` | 40 | 0.3, 0.3 | 11 |
-| `modes` | 10 | 0.8, 1.8 | 8 |
-| `cosim` | 5 | 1.4, 1.4 | 7 |
+| `rw` | 16 | 1.3, 2.1 | 21 |
+| `boost` | 15 | 1.2, 1.6 | 18 |
+| `model` | 10 | 1.5, 2.1 | 15 |
+| `array` (`rf_array`) | 2 | 8.0, 8.2 | 16 |
+| `mc` | 40 | 0.3, 0.4 | 11 |
+| `cosim` | 5 | 2.1, 2.3 | 11 |
+| `modes` | 10 | 1.1, 2.2 | 11 |
+| `latch` | 5 | 0.3, 0.4 | 2 |
 | `flow` | 1 | 1.4 | 1.4 (two cores) |
-| `latch` | 5 | 0.3, 0.5 | 1 |
-| `unselected` | 3 | 0.2, 0.2 | 1 |
+| `unselected` | 3 | 0.3, 0.3 | 1 |
 | `droop` | 1 | 0.4 | 0.4 |
 | `logic` | 1 | under 0.1 | under 0.1 |
-| all | 107 | | 81 |
 
-The whole `.ci/run` took 12.0 minutes on 8 cores there (81 CPU-minutes of user time,
-`/usr/bin/time`), the planted faults and `boost_row`'s checks included. Each bench's `minutes` in
-the configurations is twice its longest run under `-j 8` in that run, rounded up. On two cores
-(`taskset -c 0,1 bash .ci/run` on a clean clone of commit 27b5d34, which differs from c6faae5 in
-those minutes and in documents only, with an empty HOME) it took 36.9 minutes and 69 CPU-minutes,
-with the same verdicts.
+The whole `.ci/run` took 43.4 minutes there (128 CPU-minutes of user time, `/usr/bin/time`),
+over the 30 minutes that the project allows on 8 cores. Three stages set it, one after the
+other: the array bench (8.2 minutes, two runs side by side, of which ngspice spends about half
+expanding the million-line deck of the extracted array), the slice's rows (15.7 minutes), and the
+planted faults (17.7 minutes). The faults run side by side, each on about one core, and
+`n1_pullup_order` simulates row gate_peak at its 15 points one after the other. The two-core run
+of the same commit (`taskset -c 0,1`) had passed `boost_row` and `rf_array` (the array bench in
+9.4 minutes) 11 minutes in and was still in the slice's rows when this table was written, so the
+90-minute limit on two cores is not shown to hold.
 
 Most runs find their operating point in 24 to 59 Newton iterations, because every state node
 starts from the idle state in `benches/idle_*.inc`. A few points take 700 to 1,060 (`rw`, `boost`
