@@ -483,16 +483,16 @@ buffers. That delay is the routed flow's clock-to-output, grown to 1.20 V by the
 
 | Path | Contents |
 |---|---|
-| `spice/` | one subcircuit a block, and the two parents `boost_row` (the drawn core) and `ustboost` |
+| `spice/` | one subcircuit a block, and the parents `boost_row` (the drawn core), `rf_array` (16 drawn rows) and `ustboost` |
 | `rtl/` | the register-file controller `ustboost_ctrl` |
 | `tb/` | the controller's testbench and the behavioural model of the slice |
 | `flow/` | the controller's flow settings, constraints and timing script |
 | `model/` | the Python model of boost, write margin and mismatch |
-| `layout/` | the gdstk script that draws `boost_row`, and the KLayout script of its picture |
-| `benches/` | ngspice decks `rw`, `boost`, `droop`, `mc`, `modes`, `unselected`, `latch`, `codes`, `core`, `wwl_cap`, `powerup`, `cosim`, `controller_path` and `bench_buffer`, their shared inputs, loads and idle states, the co-simulation's traffic module, and their post-processing entry |
+| `layout/` | the gdstk scripts of the drawing primitives, the cell, the driver, the row `boost_row` and the array `rf_array`, and the KLayout script of their pictures |
+| `benches/` | ngspice decks `rw`, `boost`, `droop`, `mc`, `modes`, `unselected`, `latch`, `codes`, `core`, `wwl_cap`, `array_write` (written by `scripts/array_bench.py`), `powerup`, `cosim`, `controller_path` and `bench_buffer`, their shared inputs, loads and idle states, the co-simulation's traffic module, and their post-processing entry |
 | `scripts/` | the controller's testbench and flow runners, the plots of `make sim` and `make datasheet`, the setup and hold sweep of `make latch`, the operating-point check of `make opcheck` and the run table |
 | `ustboost/` | waveform measurements and bench figures in Python |
 | `model/` | the model of boost, write margin and mismatch, its block runs and its command bench |
 | `tests/` | tests of the measurements, on synthetic waveforms and the cases in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `signoff/` | the two sign-off configurations, their locked limits and the pending list |
+| `signoff/` | the three sign-off configurations, their locked limits and the pending list |
 | `doc/` | the design review table, the design notes, and the generated plots |
