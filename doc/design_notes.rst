@@ -491,10 +491,12 @@ after WWL is low. The overlap is 0 ns at every point run.
 
 The first version of the fix gave the predriver a 3.5 um pull-up. P1's gate then rose in 70 ps,
 and its gate-drain charge, with N1's gate charge after it, lifted the briefly floating WWL to
-1.926 V at fs_cold and 1.80 V, above the 1.90 V limit. The predriver's pull-up is 1.5 um, the
-sense inverter's NMOS 4 um, and a 0.42/0.5 device starts N1's gate below its threshold as the
-row enable falls. WWL then peaks at 1.841 V at fs_cold and 1.860 V at ss_cold, both at 1.80 V
-(schematic).
+1.926 V at fs_cold and 1.80 V, above the 1.90 V limit. With a 1.5 um pull-up, the sense
+inverter's NMOS at 4 um and a 0.42/0.5 device that starts N1's gate below its threshold as the
+row enable falls, WWL peaked at 1.841 V at fs_cold and 1.860 V at ss_cold, both at 1.80 V
+(schematic). The pull-up is now 1.26 um, three fingers of the narrowest LVT width, for the
+predriver's own peak (see the next notes), and WWL peaks at 1.838 V at ss_cold and 1.80 V on the
+extracted row (CI run of commit 0ceaa73).
 
 N1's gate above VDD at the start of a write
 -------------------------------------------
