@@ -517,8 +517,8 @@ lifted the predriver before the NMOS stack took it. A gentler enable (a 1.5 um p
 of 2.5 um) brought the peak to 1.876 V but delayed P1 by 0.2 ns and cut the overshoot at ss_cold
 and 1.20 V from 13.1% to 10.4%, so the enable now runs on the met3 row below and the float
 row takes its place beside PREDRIVE. The peak is then 1.874 V with the enable's full strength. The
-predriver's en-gated pull-up also went from 1.5 to 1.26 um, which took about 10 mV off the peak on
-the schematic.
+predriver's en-gated pull-up also went from 1.5 to 1.26 um. On the schematic at fs_cold and 1.80 V,
+1.0 um gave a peak 9 mV lower than 1.5 um; 1.26 um itself was run only extracted.
 
 Array bench time-out
 --------------------
