@@ -23,7 +23,8 @@ bitline per bit then rises and its coupling through the cells' pass devices lift
 WWL above VDD. After T2 the driver pulls WWL low and turns the header back on, the cells
 regenerate, and both bitlines return low. The write is self-timed and ends before the next rising
 edge. A read precharges the read bitline while CLK is low, raises RWL while CLK is high, and Q is
-valid at the falling edge.
+valid at the falling edge when CLK is high for half the period. At ss_cold and 1.20 V a shorter
+high phase leaves bits that read 1 low at the falling edge.
 
 .. figure:: modes_tt_1v2.png
 
@@ -35,7 +36,8 @@ Modes
 
 The mode pins are latched with the other inputs, so the mode can change between any two cycles.
 Use boost mode up to 1.50 V and collapse-only mode above it. Boost above 1.50 V can take WWL past
-the 1.90 V that the specification allows.
+the 1.90 V that the specification allows. Collapse-only mode misses the specification's write time
+at ss_cold and 1.20 V, so write MODE 10 (boost) after reset at supplies up to 1.50 V.
 
 .. list-table::
    :header-rows: 1
@@ -84,7 +86,7 @@ Slice pins
      - Core supply, 1.20 to 1.80 V
    * - CLK
      - input
-     - 10 ns period
+     - 10 ns period, high for half of it
    * - WE, RE
      - input
      - Write or read cycle, latched at the rising edge
@@ -96,7 +98,9 @@ Slice pins
      - Write data, latched at the rising edge
    * - Q[15:0]
      - output
-     - Read data, valid at the falling edge of a read cycle and held until the next read
+     - Read data, valid at the falling edge of a read cycle when CLK is high for half the period,
+       and held until the next read. At ss_cold and 1.20 V a shorter high phase leaves bits that
+       read 1 low at the falling edge
    * - BOOST_EN, SIC_EN
      - input
      - Mode, latched at the rising edge
@@ -196,10 +200,11 @@ a read, extracted).
      - 9
      - T2_DONE still high at the edge
 
-Keep T1 + T2 at 7 or less. A pair that adds up to 8 still ends inside the cycle at ss_cold, with
-0.14 to 0.28 ns to spare, and a pair that adds up to 9 or more does not. The writes and reads gave
-no errors at every pair that was run. The shortest pair, T1 = 0 and T2 = 0, was run in
-collapse-only mode at sf_hot and 1.80 V and gave no errors.
+Keep T1 + T2 at 7 or less. In boost mode keep T1 at 1 or more. With T1 = 0 the overshoot falls
+below the specification's 8% at ss_cold and 1.20 V. A pair that adds up to 8 still ends inside the
+cycle at ss_cold, with 0.14 to 0.28 ns to spare, and a pair that adds up to 9 or more does not.
+The writes and reads gave no errors at every pair that was run. The shortest pair, T1 = 0 and
+T2 = 0, was run in collapse-only mode at sf_hot and 1.80 V and gave no errors.
 
 Register-file controller
 ------------------------
@@ -230,7 +235,9 @@ after release.
      - input
      - 1
      - Asynchronous reset, active low. Forces the selects, WE, RE, ``read_valid`` and
-       ``read_data`` low, and the register to mode 01, T1 = 1 and T2 = 3
+       ``read_data`` low, and the register to mode 01, T1 = 1 and T2 = 3. Collapse-only mode
+       misses the specification's write time at ss_cold and 1.20 V, so write MODE 10 (boost)
+       after reset at supplies up to 1.50 V
    * - ``access_write``, ``access_read``
      - input
      - 1 each
@@ -342,7 +349,8 @@ occurs. Boost mode is used up to 1.50 V and collapse-only mode above it.
      - 1.838 V
      - ss_cold, 1.80 V
      - extracted
-   * - Overshoot lost over 10 ns
+   * - Overshoot lost over 10 ns, droop bench with the bitlines launched 1 ns after FLOAT (in the
+       slice they follow FLOAT more closely, and more of the first peak is lost)
      - under 30%
      - 9.2%
      - ff_hot, 1.50 V
@@ -447,8 +455,9 @@ Model
 The model in ``model/`` solves the end-state charge balance on the floating WWL for its boosted
 level, from row runs of the extracted ``boost_row`` with its bitline drivers and loads at the same
 corner and supply, and takes each cell's trip level under the PDK's mismatch models from 48 cells
-with a fixed seed. The README describes its equations and limits. At every corner it agrees with
-one transistor write within 1.00% of VDD at 1.20 and 1.50 V.
+with a fixed seed. The README describes its equations and limits. On the present row it misses
+the specification's 1.5% (3.52% of VDD at ff_hot and 1.50 V, see Results). The Vmin table below
+comes from the CI run of commit c6faae5, on the previous row.
 
 .. list-table::
    :header-rows: 1
@@ -507,7 +516,7 @@ controls.
      - Clock running, no access
    * - ss_cold
      - 1.20 V
-     - under 0.1 uA (-0.05 uA read, under the transient's resolution)
+     - under 0.1 uA (-0.05 uA read)
      - 25.4 uA
    * - tt
      - 1.50 V
@@ -521,6 +530,9 @@ controls.
      - 1.80 V
      - 2.6 uA
      - 57.4 uA
+
+The standby window ends at the CLK pin's mid-rail crossing and takes in the clock edge, so the
+column reads low.
 
 Power-up
 --------
@@ -530,37 +542,6 @@ analysis applies. The state that matters at power-up is the write control's run 
 a rising CLK edge can set and which clears itself at the end of the sequence, the input latches,
 which follow their inputs while CLK is low, and the Q latches and cells, which come up at either
 rail. The controller holds every row select low while its reset is asserted.
-
-A 16-bit write draws 5.27 pJ from VDD at tt and 1.50 V (``rw``, worst of three patterns, CI run
-of commit c6faae5). The idle currents below come from the bench ``idle`` (``make datasheet`` on
-commit c6faae5): the slice starts at its idle state, the clock stays low for 60 ns, and the
-standby current is the mean over the last 10 ns of that, then two clock cycles with no access give
-the clocked idle current. Both include the 15 unselected rows' devices on the bitlines and row
-controls.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - VDD
-     - Standby, clock stopped
-     - Clock running, no access
-   * - ss_cold
-     - 1.20 V
-     - under 0.1 uA (-0.05 uA read, under the transient's resolution)
-     - 25.4 uA
-   * - tt
-     - 1.50 V
-     - 0.18 uA
-     - 36.0 uA
-   * - ff_hot
-     - 1.80 V
-     - 99.6 uA
-     - 162.8 uA
-   * - sf_hot
-     - 1.80 V
-     - 2.6 uA
-     - 57.4 uA
 
 Area
 ----
@@ -602,7 +583,7 @@ other blocks of the slice are not drawn, so their area is not given.
 What was not run
 ----------------
 
-Only ``boost_row`` is drawn. The other blocks are simulated as schematics with estimated wire
-loads, and their layout, the placement of the slice and the wires between blocks are not part of
+Only ``boost_row`` and ``rf_array`` are drawn. The other blocks are simulated as schematics with
+estimated wire loads, and their layout, the placement of the slice and the wires between blocks are not part of
 this design. The noise of the clocked circuit was not estimated. The cells use ordinary logic
 rules, and the read and write margins are from simulation only.

@@ -74,7 +74,7 @@ module ustboost_ctrl (
   end
 
   // Load the mode and code register
-  // Reset comes up in collapse-only mode, the one mode allowed at every supply.
+  // Reset to collapse-only mode because it keeps WWL within its limit at every supply.
   always_ff @(posedge clk or negedge ready) begin
     if (!ready) begin
       slice_boost_en <= 1'b0;

@@ -68,7 +68,7 @@ and the listed miss `tie_on_late`, so the same checks end SIGNOFF OPEN.
 | patterns: the three patterns at 1.20 V (boost), 1.51 and 1.80 V (collapse-only) | 0 bits | 0 bits | every corner and supply | 0 bits |
 | wwl_overshoot: WWL overshoot, boost mode, worst pattern | at least 8% of VDD | 11.98% | fs_cold, 1.20 V | 16.48% (ss_cold) |
 | wwl_peak: peak WWL at 1.50 V (boost) and 1.80 V (collapse-only) | at most 1.90 V | 1.838 V | ss_cold, 1.80 V | 1.834 V (fs_cold) |
-| droop: overshoot lost over 10 ns | under 30% | 9.2% | ff_hot, 1.50 V | 11.6% |
+| droop: overshoot lost over 10 ns, droop bench with the bitlines launched 1 ns after FLOAT (in the slice they follow FLOAT more closely, and more of the first peak is lost) | under 30% | 9.2% | ff_hot, 1.50 V | 11.6% |
 | mismatch_write: bits not written in 40 samples | 0 bits | 0 bits | ss_cold, 1.20 V | 0 bits |
 | write_time: clock edge to both cell nodes at 90% with WWL low | at most 6 ns | 5.71 ns | ss_cold, 1.20 V | 5.15 ns |
 | write_energy: energy from VDD for one 16-bit write | at most 6 pJ | 5.64 pJ | tt, 1.50 V | 5.27 pJ |
@@ -375,11 +375,11 @@ every failure stands in `signoff/pending` with its reason, so the slice is not s
 | Pin | Direction | Meaning |
 |---|---|---|
 | VDD, VSS | supply | core supply, 1.20 to 1.80 V |
-| CLK | input | 10 ns period at every corner |
+| CLK | input | 10 ns period, high for half of it, at every corner |
 | WE, RE | input | write or read cycle, latched at the rising edge |
 | SEL | input | decoded select of the row, latched at the rising edge |
 | D[15:0] | input | write data, latched at the rising edge |
-| Q[15:0] | output | read data, valid at the falling CLK edge of a read cycle and held until the next read |
+| Q[15:0] | output | read data, valid at the falling CLK edge of a read cycle when CLK is high for half the period, and held until the next read. At ss_cold and 1.20 V a shorter high phase leaves bits that read 1 low at the falling edge. |
 | BOOST_EN, SIC_EN | input | static mode pins, latched (see the mode table below) |
 | T1[1:0], T2[2:0] | input | static delay codes, default T1 = 1 and T2 = 3 |
 
